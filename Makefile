@@ -1,0 +1,40 @@
+BUILD_DIR := build
+COSIM_DIR := $(BUILD_DIR)/cosim
+COSIM_LIB := $(COSIM_DIR)/conversion_cosim.so
+COSIM_TOP := conversion_cosim
+RTL       := rtl/conversion_control.sv rtl/conversion_cosim.sv
+
+NGSPICE   ?= ngspice
+VLNGGEN   ?= /usr/local/share/ngspice/scripts/vlnggen
+
+PYTHON    ?= python3
+CONFIG    := signoff/damask_ramp.toml
+
+.PHONY: cosim sim test clean
+
+cosim: $(COSIM_LIB)
+
+# vlnggen names its library after the first argument ending in .v and finds
+# none among .sv files, so the wrapper is linked in under a .v name (Verilator
+# reads it as SystemVerilog all the same). It also exits with status 0 when a
+# step fails, so the library is checked for afterwards.
+$(COSIM_LIB): $(RTL) | $(COSIM_DIR)
+	rm -rf $@ $(COSIM_DIR)/$(COSIM_TOP)_obj_dir
+	ln -sf $(CURDIR)/rtl/$(COSIM_TOP).sv $(COSIM_DIR)/$(COSIM_TOP).v
+	cd $(COSIM_DIR) && $(NGSPICE) -b $(VLNGGEN) -- --top-module $(COSIM_TOP) \
+		$(COSIM_TOP).v $(CURDIR)/rtl/conversion_control.sv
+	test -f $@
+
+$(COSIM_DIR):
+	mkdir -p $@
+
+# one whole conversion at typical
+sim: cosim
+	signoff sim $(CONFIG) convert --corner tt
+
+test: cosim
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD_DIR)

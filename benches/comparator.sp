@@ -1,0 +1,120 @@
+comparator testbench
+.param vinn_dc=0.4 slope=1.9e3 lead='slope*2.5u' tstart=0.5u tstop=4.5u
+
+vdd vdd 0 {vdd}
+iref ib 0 100n
+
+vramp ramp 0 pwl(0 {vinn_dc-lead} {tstart} {vinn_dc-lead} {tstop} {vinn_dc-lead+slope*(tstop-tstart)})
+voff trim ramp dc 0 ac 1
+rinp trim inp 1k
+vinn ref 0 {vinn_dc}
+rinn ref inn 1k
+
+xdut vdd 0 ib inp inn cmp comparator
+
+acmp [cmp] [cmp_d] cmp_bridge
+.model cmp_bridge adc_bridge(in_low='0.5*vdd' in_high='0.5*vdd')
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+optran 1 1 1 0 0 0
+save inp inn cmp vdd#branch xdut.out1 xdut.out2
+
+let slopes = vector(6)
+let levels = vector(6)
+compose slopes values 1.9e3 12e3 1.9e3 12e3 1.9e3 12e3
+compose levels values 0.4 0.4 0.25 0.25 0.55 0.55
+let index = 0
+foreach case centre end centre_low end_low centre_high end_high
+  let slope_now = slopes[index]
+  let level_now = levels[index]
+  alterparam slope = $&slope_now
+  alterparam vinn_dc = $&level_now
+  reset
+  tran 2n 4.5u
+  let tcross = -1
+  let tcmp = -1
+  let difference = v(inp) - v(inn)
+  meas tran tcross when difference=0 rise=1
+  meas tran tcmp when v(cmp)=0.5*v(vdd) rise=1
+  if tcross < 0 or tcmp < 0 or v(cmp)[0] > 0.5*v(vdd)[0]
+    echo "error: no comparator edge in case $case"
+    quit 1
+  end
+  let delay = (tcmp - tcross)*1e6
+  echo "delay_{$case}_us = $&delay"
+  let supply = -vdd#branch
+  let before = -1
+  let after = -1
+  meas tran before avg supply from=1u to=2u
+  meas tran after avg supply from=4u to=4.5u
+  if index = 0
+    let supply_ua = 1e6*before
+    if after > before
+      let supply_ua = 1e6*after
+    end
+    echo "supply_ua = $&supply_ua"
+  end
+  let index = index + 1
+end
+
+* trip point, gain and noise at vinn = 0.4 v
+alterparam vinn_dc = 0.4
+alterparam lead = 0
+reset
+op
+let half = 0.5*v(vdd)
+set halfv = $&half
+dc voff -10m 10m 20u
+let trip = 1
+let trip_cmp = 1
+meas dc trip when v(xdut.out2)=$halfv fall=1
+meas dc trip_cmp when v(cmp)=$halfv rise=1
+if trip > 0.5 or trip_cmp > 0.5
+  echo "error: no trip point within 10 mV"
+  quit 1
+end
+set trip_out2 = $&trip
+set trip_inverter = $&trip_cmp
+
+let low = $trip_inverter - 100u
+let high = $trip_inverter + 100u
+dc voff $&low $&high 0.2u
+meas dc trip_cmp when v(cmp)=$halfv rise=1
+let offset_mv = 1000*trip_cmp
+echo "offset_mv = $&offset_mv"
+
+let low = $trip_out2 - 100u
+let high = $trip_out2 + 100u
+dc voff $&low $&high 0.2u
+meas dc trip when v(xdut.out2)=$halfv fall=1
+alter voff dc = $&trip
+op
+let out1 = v(xdut.out1)
+let out2 = v(xdut.out2)
+echo "trip_out1_v = $&out1"
+echo "trip_out2_v = $&out2"
+if out2 < 0.2 or out2 > v(vdd) - 0.2
+  echo "error: operating point is off the trip point"
+  quit 1
+end
+ac lin 1 1 1
+let gain_db = db(v(xdut.out2))
+echo "gain_db = $&gain_db"
+set gain_value = $&gain_db
+noise v(xdut.out2) voff dec 20 100 10meg 1
+let noise_uv = 1e6*onoise_total/10^($gain_value/20)
+echo "noise_uv = $&noise_uv"
+
+* tail headroom at the top of the input range
+alterparam vinn_dc = 0.55
+reset
+op
+let tail_vsd = v(vdd) - v(xdut.cs)
+let tail_vdsat = @n.xdut.xtail1.nsg13_lv_pmos[vdss]
+let tail_margin_mv = 1000*(tail_vsd - tail_vdsat)
+echo "tail_margin_mv = $&tail_margin_mv"
+.endc
+.end

@@ -1,0 +1,42 @@
+convert: whole converter at both range ends and mid-scale
+* inputs 0.30, 0.40 and 0.50 V
+* written by benches/make_convert_decks.py
+* the supply ramps from zero and rst is held until 80 us, while vmid charges
+* its 5 pF; count 0 of the first conversion then begins at clock edge 585
+* (142.8 us), and the input steps 40 us before each ramp
+
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.model conversion_logic d_cosim simulation="$ROOT/build/cosim/conversion_cosim.so" delay=1p
+.include spice/damask_ramp.sp
+
+vdd vdd 0 pwl(0 0 10u {vdd})
+vvref vref 0 {vref}
+iref vdd iref 100n
+vclk clk_in 0 pulse(0 {vdd} 0 1n 1n 121.0703125n 244.140625n)
+vrst rst_in 0 pwl(0 0 1u {vdd} 80.0000u {vdd} 80.0010u 0)
+vsig sig 0 pwl(0 0.3 227.8223u 0.3 227.9223u 0.4 352.8223u 0.4 352.9223u 0.5)
+rsig sig vin_cmp 1k
+
+xadc vdd 0 iref vref vin_cmp clk_in rst_in
++ code0 code1 code2 code3 code4 code5 code6 code7 valid underrange overrange damask_ramp
+
+* reltol is relaxed to 1e-3 for the whole converter: a three-conversion run at
+* tt latched the same codes as at 1e-4 in two thirds of the time
+.option method=gear reltol=1e-3
+
+.control
+set num_threads=1
+save v(xadc.ramp) v(vin_cmp) v(xadc.reset_drv) v(valid) v(underrange) v(overrange) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdd) v(vdd)
+tran 30.517578125n 474.9473u
+meas tran supply_a avg i(vdd) from=267.8223u to=392.8223u
+meas tran supply_v find v(vdd) at=267.8223u
+let power = -supply_a * supply_v * 1e6
+echo "power_uw = $&power"
+linearize
+let ramp = v(xadc.ramp)
+let reset_mon = v(xadc.reset_drv)
+set wr_singlescale
+set wr_vecnames
+wrdata convert.txt ramp vin_cmp reset_mon valid underrange overrange code0 code1 code2 code3 code4 code5 code6 code7
+.endc
+.end

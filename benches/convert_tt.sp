@@ -1,0 +1,42 @@
+convert_tt: whole converter, nine inputs across the range and two beyond
+* the nine inputs from 0.30 to 0.50 V are judged; 0.25 and 0.55 V record the out-of-range codes and flags
+* written by benches/make_convert_decks.py
+* the supply ramps from zero and rst is held until 80 us, while vmid charges
+* its 5 pF; count 0 of the first conversion then begins at clock edge 585
+* (142.8 us), and the input steps 40 us before each ramp
+
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.model conversion_logic d_cosim simulation="$ROOT/build/cosim/conversion_cosim.so" delay=1p
+.include spice/damask_ramp.sp
+
+vdd vdd 0 pwl(0 0 10u {vdd})
+vvref vref 0 {vref}
+iref vdd iref 100n
+vclk clk_in 0 pulse(0 {vdd} 0 1n 1n 121.0703125n 244.140625n)
+vrst rst_in 0 pwl(0 0 1u {vdd} 80.0000u {vdd} 80.0010u 0)
+vsig sig 0 pwl(0 0.3 227.8223u 0.3 227.9223u 0.325 352.8223u 0.325 352.9223u 0.35 477.8223u 0.35 477.9223u 0.375 602.8223u 0.375 602.9223u 0.4 727.8223u 0.4 727.9223u 0.425 852.8223u 0.425 852.9223u 0.45 977.8223u 0.45 977.9223u 0.475 1102.8223u 0.475 1102.9223u 0.5 1227.8223u 0.5 1227.9223u 0.25 1352.8223u 0.25 1352.9223u 0.55)
+rsig sig vin_cmp 1k
+
+xadc vdd 0 iref vref vin_cmp clk_in rst_in
++ code0 code1 code2 code3 code4 code5 code6 code7 valid underrange overrange damask_ramp
+
+* reltol is relaxed to 1e-3 for the whole converter: a three-conversion run at
+* tt latched the same codes as at 1e-4 in two thirds of the time
+.option method=gear reltol=1e-3
+
+.control
+set num_threads=1
+save v(xadc.ramp) v(vin_cmp) v(xadc.reset_drv) v(valid) v(underrange) v(overrange) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdd) v(vdd)
+tran 30.517578125n 1474.9473u
+meas tran supply_a avg i(vdd) from=267.8223u to=1392.8223u
+meas tran supply_v find v(vdd) at=267.8223u
+let power = -supply_a * supply_v * 1e6
+echo "power_uw = $&power"
+linearize
+let ramp = v(xadc.ramp)
+let reset_mon = v(xadc.reset_drv)
+set wr_singlescale
+set wr_vecnames
+wrdata convert.txt ramp vin_cmp reset_mon valid underrange overrange code0 code1 code2 code3 code4 code5 code6 code7
+.endc
+.end

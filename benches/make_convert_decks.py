@@ -1,0 +1,88 @@
+"""Writes convert_tt.sp and convert.sp, whose input steps follow the conversion timing."""
+
+from pathlib import Path
+
+PERIOD = 1 / 4.096e6
+RELEASE = 80e-6
+FIRST_COUNT0 = 585 * PERIOD
+FRAME = 512 * PERIOD
+SETTLE = 40e-6
+HERE = Path(__file__).resolve().parent
+
+TT_INPUTS = [0.300, 0.325, 0.350, 0.375, 0.400, 0.425, 0.450, 0.475, 0.500, 0.250, 0.550]
+CORNER_INPUTS = [0.300, 0.400, 0.500]
+
+
+def us(seconds):
+    return f"{seconds * 1e6:.4f}u"
+
+
+def input_steps(levels):
+    points = [f"0 {levels[0]}"]
+    for index in range(1, len(levels)):
+        step = FIRST_COUNT0 + FRAME * index - SETTLE
+        points.append(f"{us(step)} {levels[index - 1]} {us(step + 100e-9)} {levels[index]}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def deck(title, note, levels):
+    conversions = len(levels)
+    stop = FIRST_COUNT0 + FRAME * (conversions - 1) + 320 * PERIOD + 4e-6
+    power_from = FIRST_COUNT0 + FRAME
+    power_to = FIRST_COUNT0 + FRAME * (conversions - 1)
+    return f"""{title}
+* {note}
+* written by benches/make_convert_decks.py
+* the supply ramps from zero and rst is held until 80 us, while vmid charges
+* its 5 pF; count 0 of the first conversion then begins at clock edge 585
+* (142.8 us), and the input steps 40 us before each ramp
+
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.model conversion_logic d_cosim simulation="$ROOT/build/cosim/conversion_cosim.so" delay=1p
+.include spice/damask_ramp.sp
+
+vdd vdd 0 pwl(0 0 10u {{vdd}})
+vvref vref 0 {{vref}}
+iref vdd iref 100n
+vclk clk_in 0 pulse(0 {{vdd}} 0 1n 1n 121.0703125n 244.140625n)
+vrst rst_in 0 pwl(0 0 1u {{vdd}} {us(RELEASE)} {{vdd}} {us(RELEASE + 1e-9)} 0)
+vsig sig 0 {input_steps(levels)}
+rsig sig vin_cmp 1k
+
+xadc vdd 0 iref vref vin_cmp clk_in rst_in
++ code0 code1 code2 code3 code4 code5 code6 code7 valid underrange overrange damask_ramp
+
+* reltol is relaxed to 1e-3 for the whole converter: a three-conversion run at
+* tt latched the same codes as at 1e-4 in two thirds of the time
+.option method=gear reltol=1e-3
+
+.control
+set num_threads=1
+save v(xadc.ramp) v(vin_cmp) v(xadc.reset_drv) v(valid) v(underrange) v(overrange) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdd) v(vdd)
+tran 30.517578125n {us(stop)}
+meas tran supply_a avg i(vdd) from={us(power_from)} to={us(power_to)}
+meas tran supply_v find v(vdd) at={us(power_from)}
+let power = -supply_a * supply_v * 1e6
+echo "power_uw = $&power"
+linearize
+let ramp = v(xadc.ramp)
+let reset_mon = v(xadc.reset_drv)
+set wr_singlescale
+set wr_vecnames
+wrdata convert.txt ramp vin_cmp reset_mon valid underrange overrange code0 code1 code2 code3 code4 code5 code6 code7
+.endc
+.end
+"""
+
+
+if __name__ == "__main__":
+    (HERE / "convert_tt.sp").write_text(
+        deck(
+            "convert_tt: whole converter, nine inputs across the range and two beyond",
+            "the nine inputs from 0.30 to 0.50 V are judged; 0.25 and 0.55 V record the out-of-range codes and flags",
+            TT_INPUTS,
+        )
+    )
+    (HERE / "convert.sp").write_text(
+        deck("convert: whole converter at both range ends and mid-scale", "inputs 0.30, 0.40 and 0.50 V", CORNER_INPUTS)
+    )

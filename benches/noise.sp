@@ -1,0 +1,141 @@
+noise: ramp node and comparator noise at mid-scale, with the sampled terms
+* the chain is frozen at mid-scale by the reset switch, and the comparator is
+* held at its trip point by a dc search; every share is referred to the ramp
+* estimate from .noise: ngspice has no periodic noise analysis
+
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+vdd vdd 0 {vdd}
+vvref vref 0 {vref}
+iref vdd iref 100n
+
+* reset closed, source and sink steered to their dumps
+vreset_in reset_in 0 0
+vsink_in sink_in 0 {vdd}
+vsrc_in src_in 0 {vdd}
+xbuf_reset reset reset_in vdd 0 sg13g2_inv_1
+xbuf_sink sink_on sink_in vdd 0 sg13g2_inv_1
+xbuf_src src_on src_in vdd 0 sg13g2_inv_1
+
+xbias vdd 0 iref ib_int_b ib_sink ib_p ib_n ib_cmp vmid bias
+* ammeter on the integrator reference, and a probe that moves the sinh cell's
+* input against the frozen integrator to read the centre gain
+vint_probe ib_int ib_int_b 0
+xint vdd 0 ib_int ib_sink vmid src_on reset sink_on vlin_int integrator
+vlin_probe vlin vlin_int 0
+xsinh vdd 0 ib_p ib_n vmid vlin ramp sinh_cell
+xload vdd 0 vref ramp ramp ramp_load
+vvin vin_src 0 dc 0.4 ac 1
+rvin vin_src vin 1k
+xcmp vdd 0 ib_cmp ramp vin cmp comparator
+* ac current into the integrator node, to read its capacitance at 1 GHz
+icint 0 vlin_int dc 0 ac 0
+
+.control
+set num_threads=1
+optran 1 1 1 0 0 0
+
+* every figure that must outlive its plot is kept as a variable
+op
+set vmid_v = $&v(vmid)
+set ramp_v = $&v(ramp)
+set i_int = $&i(vint_probe)
+echo "vmid_v = $vmid_v"
+echo "ramp_centre_v = $ramp_v"
+if $vmid_v < 0.2 | $vmid_v > 0.9
+  echo "noise: vmid out of range, operating point not trusted"
+  quit 1
+end
+if $ramp_v < 0.3 | $ramp_v > 0.5
+  echo "noise: ramp not at mid-scale, operating point not trusted"
+  quit 1
+end
+
+* centre gain
+dc vlin_probe -1m 1m 1m
+let gain = (v(ramp)[2] - v(ramp)[0]) / 2m
+set gain_centre = $&gain
+echo "centre_gain = $gain_centre"
+
+* trip point, three passes
+dc vvin 0.3 0.5 0.5m
+meas dc trip when v(cmp)=0.5*v(vdd) cross=1
+let lo = trip - 1m
+let hi = trip + 1m
+dc vvin $&lo $&hi 5u
+meas dc trip when v(cmp)=0.5*v(vdd) cross=1
+let lo = trip - 10u
+let hi = trip + 10u
+dc vvin $&lo $&hi 50n
+meas dc trip when v(cmp)=0.5*v(vdd) cross=1
+set trip_v = $&trip
+alter vvin dc = $trip_v
+op
+let rel = v(cmp) / v(vdd)
+set cmp_rel = $&rel
+echo "trip_input_v = $trip_v"
+echo "cmp_at_trip_rel = $cmp_rel"
+if $cmp_rel < 0.1 | $cmp_rel > 0.9
+  echo "noise: comparator not held at its trip point"
+  quit 1
+end
+
+* low-frequency gain of the whole comparator at its trip point
+ac lin 1 100 100
+let g = mag(v(cmp))
+set gain_lf = $&g
+let gdb = db(g)
+echo "comparator_gain_db = $&gdb"
+if $gain_lf < 100
+  echo "noise: comparator gain too low for a trip point"
+  quit 1
+end
+
+* integrator node capacitance
+alter vvin ac = 0
+alter icint ac = 1
+ac lin 1 1g 1g
+let c = 1 / (2 * pi * 1e9 * mag(v(vlin_int)))
+set c_int = $&c
+let c_pf = c * 1e12
+echo "c_int_pf = $&c_pf"
+alter icint ac = 0
+alter vvin ac = 1
+
+* comparator output, input-referred by its gain: ramp node, input source and comparator
+noise v(cmp) vvin dec 20 100 10meg 1
+print all > noise_plot.txt
+let n = onoise_total / $gain_lf * 1e6
+set input_uv = $&n
+
+* ramp node alone
+noise v(ramp) vvin dec 20 100 10meg 1
+let n = onoise_total * 1e6
+set ramp_uv = $&n
+
+* vmid, sampled onto the integrator when reset opens: the pairs see live vmid
+* 67.4 us later at the centre count, so the variance is that of the held value
+* less the live one, the spectrum weighted by 4 sin^2(pi f 67.4 us)
+noise v(vmid) vvin dec 20 100 10meg 1
+setplot previous
+let nn = length(frequency)
+let fm = (frequency[1,nn-1] + frequency[0,nn-2]) / 2
+let band = (onoise_spectrum[0,nn-2]^2 + onoise_spectrum[1,nn-1]^2) / 2 * (frequency[1,nn-1] - frequency[0,nn-2])
+let held = 4 * sin(pi * fm * 67.4e-6)^2
+let n = sqrt(mean(band * held) * length(band)) * $gain_centre * 1e6
+set vmid_uv = $&n
+
+* kT/C of the integrator and its accumulated current noise over 65 us
+let kelvin = @rvin[temp] + 273.15
+let ktc = sqrt(1.380649e-23 * kelvin / $c_int) * $gain_centre * 1e6
+let integ = sqrt(1.602177e-19 * abs($i_int) * 65e-6) / $c_int * $gain_centre * 1e6
+let comparator = sqrt($input_uv^2 - $ramp_uv^2)
+let total = sqrt($input_uv^2 + $vmid_uv^2 + ktc^2 + integ^2)
+echo "ramp_uv = $ramp_uv"
+echo "comparator_uv = $&comparator"
+echo "vmid_uv = $vmid_uv"
+echo "ktc_uv = $&ktc"
+echo "integrator_uv = $&integ"
+echo "total_uv = $&total"
+.endc
+.end

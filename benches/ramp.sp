@@ -1,0 +1,46 @@
+ramp chain and comparator over two conversions
+* phases come from pulses through kit inverters; the second conversion is
+* recorded, so count 0 of its ramp begins at 768 counts (187.5 us)
+* the ramp bench reads the ramp at every count, and the centre bench reads the
+* comparator's trip with the input at 0.4 V
+
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+vdd vdd 0 {vdd}
+vvref vref 0 {vref}
+iref vdd iref 100n
+
+* reset 0-107, predischarge 108-245, pre-roll and ramp 246-511
+vreset_in reset_in 0 pulse({vdd} 0 0 1n 1n 26.3671875u 125u)
+vsink_in sink_in 0 pulse({vdd} 0 26.3671875u 1n 1n 33.69140625u 125u)
+vsrc_in src_in 0 pulse({vdd} 0 60.05859375u 1n 1n 64.94140625u 125u)
+xbuf_reset reset reset_in vdd 0 sg13g2_inv_1
+xbuf_sink sink_on sink_in vdd 0 sg13g2_inv_1
+xbuf_src src_on src_in vdd 0 sg13g2_inv_1
+
+xbias vdd 0 iref ib_int ib_sink ib_p ib_n ib_cmp vmid bias
+xint vdd 0 ib_int ib_sink vmid src_on reset sink_on vlin integrator
+xsinh vdd 0 ib_p ib_n vmid vlin ramp sinh_cell
+xload vdd 0 vref ramp ramp ramp_load
+vvin vin_src 0 0.4
+rvin vin_src vin 1k
+xcmp vdd 0 ib_cmp ramp vin cmp comparator
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(ramp) v(cmp) v(vmid) v(vlin)
+optran 1 1 1 0 0 0
+tran 20n 250.2u
+meas tran vmid_v find v(vmid) at=190u
+meas tran vlin_start_v find v(vlin) at=187.5u
+meas tran vlin_end_v find v(vlin) at=250u
+wrdata ramp.txt v(ramp)
+set wr_singlescale
+set wr_vecnames
+let ramp = v(ramp)
+let cmp = v(cmp)
+wrdata centre.txt ramp cmp
+.endc
+.end

@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only
+the requirements and the plan, and again later by reading the plan against the
+specification. Each finding below was worked as a concrete failing case. The
+table keeps the finding, its severity, the fix taken, and the test or run that
+covers it now. A finding whose cover is a part not built yet says so, and that
+part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The load filter keeps the ramp falling after the integrator turns
+       upward at count 0, so the first steps are negative (one missing code,
+       least step to law below zero, low-end ratio 2.75).
+     - blocking
+     - A 10-count pre-roll (counts 502 to 511) with predischarge from 364 to
+       501 and reset from 256 to 363, so v_lin still crosses V_MID at count
+       128. The first transistor ramp showed a much longer lag than the
+       filter's, from the sinh cell's e^-x servo; see the failure log.
+     - ``ramp`` bench at every corner (missing_codes, min_step_to_law,
+       worst_step_count); ``tests/test_ramp.py`` V-turn case through a
+       two-count lag, which must report one missing code.
+   * - R2
+     - Full scale barely reaches 0.50 V at ff_hot, and the hot low-supply
+       crossing misses the range.
+     - serious
+     - 2·R_L·I_B of 24 mV (I_B of 120 nA); integrator mirrors long and in
+       moderate to strong inversion; the crossing is to be run outside CI and
+       kept in the corners document.
+     - ``convert`` bench at every corner with 0.30 and 0.50 V; ``centre``
+       bench records the reach at counts 0 and 255 over 30 samples. The
+       crossing runs are not done yet.
+   * - R3
+     - Out-of-range inputs, late edges and reset give wrong or wrapped codes.
+     - serious
+     - Only the first rising edge of the synchronised comparator in counts 2
+       to 257 is taken; code is the count less 2, clipped; underrange when the
+       comparator was already high before the window, overrange when no edge
+       comes; reset loads count 256 and valid waits for a whole ramp.
+     - ``convert_tt`` records 0.25 and 0.55 V. The edge cases at counts 0,
+       1, 254, 255 and 256, chatter in reset and a mid-frame reset were run
+       once in an ngspice d_cosim deck outside the project; the logic bench
+       that keeps them is not built yet.
+   * - R4
+     - The noise bench misses V_MID's sampled noise, kT/C_INT and the
+       integrator's accumulated current noise.
+     - serious
+     - 5 pF of cap_cmim on V_MID; the noise bench adds each sampled term,
+       referred by the corner's measured centre gain, and prints each share.
+     - ``noise`` bench at every corner (ramp_uv, comparator_uv, vmid_uv,
+       ktc_uv, integrator_uv, total_uv).
+   * - R5
+     - One comparator delay misplaces the end transitions by a local step.
+     - serious
+     - Centre delay at most 0.15 us; the model is to take the delay as a
+       function of slope and be compared with whole conversions.
+     - Comparator bench (delay on the centre and end slopes). The model bench
+       is not built yet.
+   * - R6
+     - A failed operating point in the noise and loop benches passes silently.
+     - minor
+     - Both decks turn the transient fallback off (``optran 1 1 1 0 0 0``),
+       print the operating point figures they rest on, and end with an error
+       when V_MID, the ramp, the trip point or the comparator gain is off.
+     - ``noise`` and ``loop`` benches. A run with the operating point forced
+       to fail is not kept as a test yet.
+   * - R7
+     - Logic power was budgeted 3.5 times too low.
+     - minor
+     - Code register and flags load with an enable, ready for clock gating in
+       the flow; logic budget 2 uW.
+     - The flow bench and the total power goal, not built yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The comparator sees the input live, so the sampling instant moves with
+       the code by up to 25 us at -1 dBFS. For a sine this gives even-order
+       distortion that a model sampling at one instant cannot show.
+     - serious
+     - The model must find where the moving sine crosses each ramp, at a
+       stated frequency in the envelope band, and gate SNDR on that. A hold
+       switch and capacitor on the input follow if SNDR then misses 20 dB.
+     - The model bench, not built yet.
+   * - S2
+     - No row required the ramp to cover the input range, so a ramp that
+       reaches only ±90 mV passed every row.
+     - serious
+     - An input from 0.30 to 0.50 V that the ramp never crosses leaves the
+       code error undefined, which fails the conversion row. Every flag raised
+       inside the range is counted and held to zero by the project's own rows,
+       and the centre bench holds the input reach at each end to at least
+       100 mV at 3 sigma over mismatch.
+     - ``convert_tt`` and ``convert`` (flagged_in_range), ``centre``
+       (reach_low_mv, reach_high_mv); ``tests/test_convert.py``.
+   * - S3
+     - The agreement figure measured the distance from an input to the
+       model's interval for the latched code, which forgives up to one more
+       step, so levels almost two steps apart could pass.
+     - serious
+     - Inputs are to be placed one local step below and above chosen model
+       levels (both ends and the centre); each pair must latch codes on
+       opposite sides of its level.
+     - The model bench, not built yet.

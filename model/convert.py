@@ -1,0 +1,165 @@
+"""Whole-converter conversions read back from a bench table.
+
+The bench records the comparison ramp, the input as the comparator sees
+it, the reset control line and the logic's outputs. Each rising edge of
+reset starts count 256 of a conversion, so count 0 began 256 counts
+earlier. The crossing count is the count during which the ramp first
+reaches the input; the code error is the latched code less that count.
+"""
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from model.ramp import COUNTS, PERIOD
+from model.waveform import WaveformError, read_named_table, sample_at
+
+RESET_COUNT = 256
+READ_COUNT = 320
+LOGIC_HIGH = 0.5
+CODE_BITS = [f"code{bit}" for bit in range(8)]
+COLUMNS = ["ramp", "vin_cmp", "reset_mon", "valid", "underrange", "overrange", *CODE_BITS]
+
+
+@dataclass(frozen=True)
+class Conversion:
+    vin: float
+    crossing: int
+    code: int
+    valid: bool
+    underrange: bool
+    overrange: bool
+
+    @property
+    def in_range(self):
+        return 0 <= self.crossing < COUNTS
+
+    @property
+    def error(self):
+        return self.code - self.crossing
+
+
+def rising_edges(times, level, threshold=LOGIC_HIGH):
+    high = np.asarray(level) > threshold
+    indices = np.flatnonzero(~high[:-1] & high[1:]) + 1
+    edges = []
+    for index in indices:
+        t0, t1 = times[index - 1], times[index]
+        v0, v1 = level[index - 1], level[index]
+        edges.append(t0 + (threshold - v0) * (t1 - t0) / (v1 - v0))
+    return np.array(edges)
+
+
+def crossing_count(times, ramp, vin, start, period=PERIOD):
+    """Count in which ramp first reaches vin after `start`; -1 if above at count 0, COUNTS if never."""
+    window = (times >= start) & (times <= start + COUNTS * period)
+    if not np.any(window):
+        raise WaveformError(f"no samples in the ramp phase from {start:.6g} s")
+    first = sample_at(times, ramp - vin, [start])[0]
+    if first >= 0:
+        return -1
+    above = np.flatnonzero(window & (ramp - vin >= 0))
+    if above.size == 0:
+        return COUNTS
+    index = above[0]
+    t0, t1 = times[index - 1], times[index]
+    d0, d1 = (ramp - vin)[index - 1], (ramp - vin)[index]
+    instant = t0 - d0 * (t1 - t0) / (d1 - d0)
+    return int(np.floor((instant - start) / period))
+
+
+def read_code(table, instant):
+    bits = [sample_at(table["time"], table[name], [instant])[0] > LOGIC_HIGH for name in CODE_BITS]
+    return sum(1 << position for position, bit in enumerate(bits) if bit)
+
+
+def count_start(edge, origin=0.0, period=PERIOD):
+    """The clock edge that an output edge follows: outputs move just after it,
+    and an edge read from a sampled record may land a little early."""
+    return origin + period * np.floor((edge - origin) / period + 0.3)
+
+
+def conversions(table, period=PERIOD, origin=0.0):
+    times = table["time"]
+    result = []
+    for reset_edge in rising_edges(times, table["reset_mon"]):
+        start = count_start(reset_edge, origin, period) - RESET_COUNT * period
+        read = start + READ_COUNT * period
+        if start < times[0] or read > times[-1]:
+            continue
+
+        def level(name, at=read):
+            return bool(sample_at(times, table[name], [at])[0] > LOGIC_HIGH)
+
+        vin = float(np.mean(sample_at(times, table["vin_cmp"], start + period * np.arange(COUNTS))))
+        result.append(
+            Conversion(
+                vin=vin,
+                crossing=crossing_count(times, table["ramp"], table["vin_cmp"], start, period),
+                code=read_code(table, read),
+                valid=level("valid"),
+                underrange=level("underrange"),
+                overrange=level("overrange"),
+            )
+        )
+    return result
+
+
+def report(results, low=0.30, high=0.50):
+    """Figures as (name, value) pairs: the worst code error over inputs in the range, and each record."""
+    if not results:
+        raise WaveformError("no whole conversion in the record")
+    figures = []
+    judged = [item for item in results if low - 1e-3 <= item.vin <= high + 1e-3]
+    if not judged:
+        raise WaveformError(f"no conversion with an input from {low} to {high} V")
+    for item in results:
+        tag = f"{round(item.vin * 1e3):d}mv"
+        figures += [
+            (f"code_{tag}", item.code),
+            (f"crossing_{tag}", item.crossing),
+            (f"underrange_{tag}", int(item.underrange)),
+            (f"overrange_{tag}", int(item.overrange)),
+        ]
+    invalid = [item for item in results if not item.valid]
+    figures.append(("invalid_conversions", len(invalid)))
+    flagged = [item for item in judged if item.underrange or item.overrange]
+    figures.append(("flagged_in_range", len(flagged)))
+    worst = max(judged, key=lambda item: abs(item.error) if item.in_range and item.valid else np.inf)
+    if not (worst.in_range and worst.valid):
+        raise WaveformError(
+            f"input {worst.vin:.4f} V: crossing count {worst.crossing}, valid {worst.valid}, so no code error is defined"
+        )
+    figures.append(("code_error", abs(worst.error)))
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="code errors of whole conversions")
+    parser.add_argument("table", help="wrdata table with wr_singlescale and wr_vecnames")
+    parser.add_argument("--conversions", type=int, required=True, help="whole conversions expected")
+    parser.add_argument("--clock-origin", type=float, default=0.0, help="time of a rising clock edge, s")
+    args = parser.parse_args(argv)
+
+    table_path = Path(args.table)
+    if not table_path.is_absolute():
+        table_path = Path(os.environ.get("SIGNOFF_DIR", ".")) / table_path
+    try:
+        table = read_named_table(table_path, COLUMNS, min_rows=COUNTS)
+        results = conversions(table, origin=args.clock_origin)
+        if len(results) != args.conversions:
+            raise WaveformError(f"{len(results)} whole conversions in the record, expected {args.conversions}")
+        for name, value in report(results):
+            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    except WaveformError as error:
+        print(f"convert: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,181 @@
+"""Step measurements on the comparison ramp, sampled once a count.
+
+The ramp bench samples v_ramp at the start of every count of one ramp
+phase. A step is the rise from one count to the next; a count whose step
+is not positive is a missing code. The law is the best fit of
+
+    v(k) = V0 + A * sinh((k - k0) / ks)
+
+over the samples, and each step is compared with the law's own step.
+"""
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from model.waveform import WaveformError, read_table, sample_at
+
+COUNTS = 256
+PERIOD = 1 / 4.096e6
+END_WINDOW = 8
+
+
+@dataclass(frozen=True)
+class SinhLaw:
+    offset: float
+    amplitude: float
+    centre: float
+    scale: float
+
+    def __call__(self, counts):
+        counts = np.asarray(counts, dtype=float)
+        return self.offset + self.amplitude * np.sinh((counts - self.centre) / self.scale)
+
+    @property
+    def end_to_centre(self):
+        """Slope at the farther end over slope at the centre, for 256 counts."""
+        far = max(abs(self.centre), abs(COUNTS - 1 - self.centre))
+        return float(np.cosh(far / self.scale))
+
+
+def steps(samples):
+    return np.diff(np.asarray(samples, dtype=float))
+
+
+def check_ramp(samples):
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 2 * END_WINDOW + 1:
+        raise WaveformError(f"ramp has {samples.size} samples, expected at least {2 * END_WINDOW + 1}")
+    if not np.all(np.isfinite(samples)):
+        raise WaveformError("ramp has a value that is not finite")
+    if samples[-1] <= samples[0]:
+        raise WaveformError(
+            f"ramp ends reversed: {samples[0]:.6g} V at the first count, {samples[-1]:.6g} V at the last"
+        )
+    return samples
+
+
+def missing_codes(samples):
+    """Counts whose step is zero or negative."""
+    return int(np.count_nonzero(steps(check_ramp(samples)) <= 0))
+
+
+def finest_window(samples, width=END_WINDOW):
+    """First index and mean of the run of `width` steps with the least mean."""
+    rise = steps(check_ramp(samples))
+    means = np.convolve(rise, np.ones(width) / width, mode="valid")
+    first = int(np.argmin(means))
+    return first, float(means[first])
+
+
+def step_ratios(samples, width=END_WINDOW):
+    """Mean of the first and of the last `width` steps, each over the finest run."""
+    rise = steps(check_ramp(samples))
+    _, finest = finest_window(samples, width)
+    if finest <= 0:
+        raise WaveformError(f"finest {width} steps average {finest:.3g} V, so no ratio is defined")
+    return float(rise[:width].mean() / finest), float(rise[-width:].mean() / finest)
+
+
+def _linear_fit(counts, samples, centre, scale):
+    basis = np.column_stack([np.ones_like(counts), np.sinh((counts - centre) / scale)])
+    coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    residual = samples - basis @ coefficients
+    return coefficients, float(residual @ residual)
+
+
+def fit_sinh(samples):
+    """Least-squares sinh law through the samples, counted from zero."""
+    samples = check_ramp(samples)
+    counts = np.arange(samples.size, dtype=float)
+    last = samples.size - 1
+
+    def cost(centre, scale):
+        return _linear_fit(counts, samples, centre, scale)[1]
+
+    # coarse grid
+    centres = np.linspace(0, last, 65)
+    scales = np.geomspace(last / 40, last * 4, 61)
+    grid = [(cost(c, s), c, s) for c in centres for s in scales]
+    _, centre, scale = min(grid)
+
+    # pattern search
+    step_centre, step_scale = last / 64, 0.1
+    best = cost(centre, scale)
+    while step_centre > 1e-6:
+        moved = False
+        for dc, ds in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+            trial_centre = centre + dc * step_centre
+            trial_scale = scale * np.exp(ds * step_scale)
+            trial = cost(trial_centre, trial_scale)
+            if trial < best:
+                best, centre, scale, moved = trial, trial_centre, trial_scale, True
+        if not moved:
+            step_centre /= 2
+            step_scale /= 2
+
+    (offset, amplitude), _ = _linear_fit(counts, samples, centre, scale)
+    return SinhLaw(float(offset), float(amplitude), float(centre), float(scale))
+
+
+def step_to_law(samples, law=None):
+    """Each step over the law's step at the same count, and the law used."""
+    samples = check_ramp(samples)
+    law = law or fit_sinh(samples)
+    expected = steps(law(np.arange(samples.size)))
+    if np.any(expected <= 0):
+        raise WaveformError("fitted law is not rising at every count")
+    return steps(samples) / expected, law
+
+
+def samples_from_waveform(times, values, start, period=PERIOD, counts=COUNTS):
+    """v_ramp at the start of each count, count 0 beginning at `start`."""
+    instants = start + period * np.arange(counts)
+    return sample_at(times, values, instants)
+
+
+def report(samples):
+    """The ramp bench's figures as (name, value) pairs, in print order."""
+    ratio_to_law, law = step_to_law(samples)
+    worst = int(np.argmin(ratio_to_law))
+    figures = [
+        ("missing_codes", missing_codes(samples)),
+        ("min_step_to_law", float(ratio_to_law[worst])),
+        ("worst_step_count", worst),
+        ("law_centre_count", law.centre),
+        ("law_scale_counts", law.scale),
+        ("law_amplitude_mv", law.amplitude * 1e3),
+        ("ramp_first_v", float(samples[0])),
+        ("ramp_last_v", float(samples[-1])),
+    ]
+    low, high = step_ratios(samples)
+    figures += [("step_ratio", low), ("step_ratio", high)]
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="step figures of one ramp phase")
+    parser.add_argument("table", help="wrdata table of v_ramp (time, value)")
+    parser.add_argument("--start", type=float, required=True, help="time at which count 0 begins, s")
+    args = parser.parse_args(argv)
+
+    table = Path(args.table)
+    if not table.is_absolute():
+        table = Path(os.environ.get("SIGNOFF_DIR", ".")) / table
+    try:
+        data = read_table(table, columns=2, min_rows=COUNTS)
+        samples = samples_from_waveform(data[:, 0], data[:, 1], args.start)
+        for name, value in report(samples):
+            print(f"{name} = {value:.6g}")
+    except WaveformError as error:
+        print(f"ramp: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

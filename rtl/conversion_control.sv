@@ -1,0 +1,126 @@
+module conversion_control (
+  input  logic       clk,
+  input  logic       rst,
+  input  logic       cmp,
+  output logic       src_on,
+  output logic       reset,
+  output logic       sink_on,
+  output logic [7:0] code,
+  output logic       valid,
+  output logic       underrange,
+  output logic       overrange
+);
+
+  // phase plan
+  localparam logic [8:0] RESET_FIRST        = 9'd256;
+  localparam logic [8:0] PREDISCHARGE_FIRST = 9'd364;
+  localparam logic [8:0] PREROLL_FIRST      = 9'd502;
+
+  // the synchroniser delays the comparator by two counts
+  localparam logic [8:0] WINDOW_FIRST = 9'd2;
+  localparam logic [8:0] WINDOW_LAST  = 9'd257;
+  localparam logic [8:0] LOAD_COUNT   = 9'd258;
+
+  logic       reset_hold;
+  logic       reset_n;
+  logic [8:0] count;
+  logic [8:0] count_next;
+  logic       compare_meta;
+  logic       compare_sync;
+  logic       compare_last;
+  logic       compare_rise;
+  logic       window_start;
+  logic       in_window;
+  logic       armed;
+  logic       found;
+  logic       below_window;
+  logic [7:0] trip_code;
+  logic       capture;
+  logic       load;
+
+  // reset synchroniser
+  always_ff @(posedge clk or posedge rst) begin
+    if (rst) begin
+      reset_hold <= 1'b0;
+      reset_n    <= 1'b0;
+    end else begin
+      reset_hold <= 1'b1;
+      reset_n    <= reset_hold;
+    end
+  end
+
+  // counter and phase decode
+  assign count_next = count + 9'd1;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      count   <= RESET_FIRST;
+      src_on  <= 1'b0;
+      reset   <= 1'b1;
+      sink_on <= 1'b0;
+    end else begin
+      count   <= count_next;
+      src_on  <= count_next < RESET_FIRST || count_next >= PREROLL_FIRST;
+      reset   <= count_next >= RESET_FIRST && count_next < PREDISCHARGE_FIRST;
+      sink_on <= count_next >= PREDISCHARGE_FIRST && count_next < PREROLL_FIRST;
+    end
+  end
+
+  // comparator synchroniser
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      compare_meta <= 1'b0;
+      compare_sync <= 1'b0;
+      compare_last <= 1'b0;
+    end else begin
+      compare_meta <= cmp;
+      compare_sync <= compare_meta;
+      compare_last <= compare_sync;
+    end
+  end
+
+  assign compare_rise = compare_sync && !compare_last;
+
+  // trip capture
+  assign window_start = count == WINDOW_FIRST;
+  assign in_window    = count > WINDOW_FIRST && count <= WINDOW_LAST;
+  assign capture      = window_start || (in_window && !found && compare_rise);
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      found        <= 1'b0;
+      below_window <= 1'b0;
+      trip_code    <= 8'd0;
+    end else if (capture) begin
+      found        <= window_start ? compare_sync : 1'b1;
+      below_window <= window_start && compare_sync && compare_last;
+      trip_code    <= window_start ? 8'd0 : 8'(count - WINDOW_FIRST);
+    end
+  end
+
+  // a code is stored only after a whole ramp has been seen since reset
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n)
+      armed <= 1'b0;
+    else if (window_start)
+      armed <= 1'b1;
+  end
+
+  assign load = armed && count == LOAD_COUNT;
+
+  // result register
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      code       <= 8'd0;
+      valid      <= 1'b0;
+      underrange <= 1'b0;
+      overrange  <= 1'b0;
+    end else if (load) begin
+      code       <= found ? trip_code : 8'd255;
+      valid      <= 1'b1;
+      underrange <= below_window;
+      overrange  <= !found;
+    end
+  end
+
+endmodule

@@ -1,0 +1,55 @@
+* bias distribution: self-cascoded (composite) mirrors from the bench reference
+* every mirror pair is a long-l current device under a wide short cascode sharing
+* its gate, so the cascode costs about 0.1 V of headroom instead of a vgs
+
+.subckt bias VDD VSS IREF ib_int ib_sink ib_p ib_n ib_cmp vmid
+
+* reference diode, 9 units of 11.1 nA for the 100 nA reference
+xnref_c IREF IREF nref_m VSS sg13_lv_nmos w=36u l=2u ng=9 as=3.5p ad=3.5p ps=44u pd=44u
+xnref_b nref_m IREF VSS VSS sg13_lv_nmos w=9u l=20u ng=9 as=0.88p ad=0.88p ps=20u pd=20u
+cw_iref IREF VSS 5f
+
+* integrator source reference, one unit sunk from its pmos diode
+xnint_c ib_int IREF nint_m VSS sg13_lv_nmos w=4u l=2u as=1.16p ad=1.16p ps=8.6u pd=8.6u
+xnint_b nint_m IREF VSS VSS sg13_lv_nmos w=1u l=20u as=0.29p ad=0.29p ps=2.6u pd=2.6u
+cw_ib_int ib_int VSS 3f
+
+* comparator reference, 9 units (100 nA) sunk from its pmos diode
+xncmp_c ib_cmp IREF ncmp_m VSS sg13_lv_nmos w=36u l=2u ng=9 as=3.5p ad=3.5p ps=44u pd=44u
+xncmp_b ncmp_m IREF VSS VSS sg13_lv_nmos w=9u l=20u ng=9 as=0.88p ad=0.88p ps=20u pd=20u
+cw_ib_cmp ib_cmp VSS 3f
+
+* pmos side, 9 units (100 nA) into a 9-unit pmos diode
+xnp_c pref IREF np_m VSS sg13_lv_nmos w=36u l=2u ng=9 as=3.5p ad=3.5p ps=44u pd=44u
+xnp_b np_m IREF VSS VSS sg13_lv_nmos w=9u l=20u ng=9 as=0.88p ad=0.88p ps=20u pd=20u
+xpref_c pref pref pref_m VDD sg13_lv_pmos w=36u l=2u ng=9 as=3.5p ad=3.5p ps=44u pd=44u
+xpref_b pref_m pref VDD VDD sg13_lv_pmos w=9u l=20u ng=9 as=0.88p ad=0.88p ps=20u pd=20u
+cw_pref pref VSS 5f
+
+* integrator sink reference, one unit into its nmos diode
+xpsink_c ib_sink pref psink_m VDD sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.6u pd=8.6u
+xpsink_b psink_m pref VDD VDD sg13_lv_pmos w=1u l=20u as=0.29p ad=0.29p ps=2.6u pd=2.6u
+cw_ib_sink ib_sink VSS 3f
+
+* sinh cell pair currents, 11 units (122 nA) each
+xpp_c ib_p pref pp_m VDD sg13_lv_pmos w=44u l=2u ng=11 as=4.3p ad=4.3p ps=53u pd=53u
+xpp_b pp_m pref VDD VDD sg13_lv_pmos w=11u l=20u ng=11 as=1.1p ad=1.1p ps=24u pd=24u
+cw_ib_p ib_p VSS 3f
+xpn_c ib_n pref pn_m VDD sg13_lv_pmos w=44u l=2u ng=11 as=4.3p ad=4.3p ps=53u pd=53u
+xpn_b pn_m pref VDD VDD sg13_lv_pmos w=11u l=20u ng=11 as=1.1p ad=1.1p ps=24u pd=24u
+cw_ib_n ib_n VSS 3f
+
+* mid-scale voltage: a replica of the sinh cell's pair reference (5u/2u
+* fingers at 15 nA each) over a long nmos diode, so the pairs' common source
+* sits near 0.3 V; diodes rather than a resistor keep the mirror chain's
+* current noise small at vmid, and 45 units (500 nA) let vmid recover from the
+* charge that each reset dumps well before the reset opens
+xpmid_c vmid pref pmid_m VDD sg13_lv_pmos w=180u l=2u ng=45 as=17p ad=17p ps=215u pd=215u
+xpmid_b pmid_m pref VDD VDD sg13_lv_pmos w=45u l=20u ng=45 as=4.4p ad=4.4p ps=95u pd=95u
+xnmid vmid vmid nmid_low VSS sg13_lv_nmos w=165u l=2u ng=33 as=16p ad=16p ps=200u pd=200u
+xnmid_low nmid_low nmid_low VSS VSS sg13_lv_nmos w=2u l=10u ng=2 as=0.58p ad=0.58p ps=4.6u pd=4.6u
+* vmid is sampled onto the integrator capacitor, so its noise must be filtered hard
+xcmid vmid VSS cap_cmim w=58u l=58u
+cw_vmid vmid VSS 10f
+
+.ends bias

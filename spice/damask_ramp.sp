@@ -1,0 +1,45 @@
+* damask-ramp converter: five analog blocks, the control logic crossing
+* through d_cosim, and kit inverters that give every control line real edges
+* the deck defines the d_cosim model card conversion_logic, because its
+* library path is the project's build folder
+
+.subckt damask_ramp VDD VSS IREF VREF vin clk_in rst_in
++ code0 code1 code2 code3 code4 code5 code6 code7 valid underrange overrange
+
+* analog chain
+xbias VDD VSS IREF ib_int ib_sink ib_p ib_n ib_cmp vmid bias
+xint VDD VSS ib_int ib_sink vmid src_on reset sink_on vlin integrator
+xsinh VDD VSS ib_p ib_n vmid vlin ramp sinh_cell
+xload VDD VSS VREF ramp ramp ramp_load
+xcmp VDD VSS ib_cmp ramp vin cmp comparator
+cw_ramp ramp VSS 10f
+cw_vin vin VSS 10f
+
+* clock buffer
+xclk1 clk_b clk_in VDD VSS sg13g2_inv_1
+xclk2 clk clk_b VDD VSS sg13g2_inv_1
+
+* logic crossing
+aclk [clk rst_in cmp] [d_clk d_rst d_cmp] logic_in
+alogic [d_rst d_cmp d_clk] [d_ovr d_udr d_valid d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_sink d_reset d_src] conversion_logic
+actl [d_src d_reset d_sink] [src_drv reset_drv sink_drv] logic_out
+aout [d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6 d_c7 d_valid d_udr d_ovr]
++ [code0 code1 code2 code3 code4 code5 code6 code7 valid underrange overrange] logic_out
+
+* control line buffers
+xsrc1 src_b src_drv VDD VSS sg13g2_inv_1
+xsrc2 src_on src_b VDD VSS sg13g2_inv_1
+xrst1 reset_b reset_drv VDD VSS sg13g2_inv_1
+xrst2 reset reset_b VDD VSS sg13g2_inv_1
+xsnk1 sink_b sink_drv VDD VSS sg13g2_inv_1
+xsnk2 sink_on sink_b VDD VSS sg13g2_inv_1
+cw_src src_on VSS 5f
+cw_reset reset VSS 5f
+cw_sink sink_on VSS 5f
+
+* bridges at the supply's own levels; 100 ps edges and delays, so the logic's
+* timing is set by the clock and not by the bridge defaults
+.model logic_in adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=100p fall_delay=100p)
+.model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p input_load=1f)
+
+.ends damask_ramp

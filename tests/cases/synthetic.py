@@ -1,0 +1,81 @@
+"""Synthetic ramps and conversion records with known answers."""
+
+import numpy as np
+
+PERIOD = 1 / 4.096e6
+COUNTS = 256
+
+
+def sinh_ramp(centre=127.5, scale=51.0, amplitude=0.024, offset=0.4, counts=COUNTS):
+    k = np.arange(counts, dtype=float)
+    return offset + amplitude * np.sinh((k - centre) / scale)
+
+
+def v_turn_ramp(lag_counts=2.0, x_end=2.5, per_count=200, amplitude=0.024, offset=0.4):
+    """A sinh ramp whose argument turns from falling to rising at count 0, through a first-order lag.
+
+    This is the ramp without a pre-roll: predischarge falls at the ramp's rate
+    and the load filter keeps the ramp falling after the turn.
+    """
+    slope = 2 * x_end / (COUNTS - 1)
+    t = np.arange(-200 * per_count, COUNTS * per_count + 1) / per_count
+    current = np.sinh(-x_end + slope * np.abs(t))
+    alpha = 1 - np.exp(-1 / (per_count * lag_counts))
+    filtered = np.empty_like(current)
+    filtered[0] = current[0]
+    for n in range(1, current.size):
+        filtered[n] = filtered[n - 1] + alpha * (current[n] - filtered[n - 1])
+    at_counts = filtered[200 * per_count :: per_count][:COUNTS]
+    return offset + amplitude * at_counts
+
+
+def ramp_table(samples, start=10e-6, points_per_count=4):
+    """(time, value) rows of a waveform that passes through samples at the count starts."""
+    counts = np.arange(samples.size, dtype=float)
+    fine = np.arange(-4 * points_per_count, (samples.size + 4) * points_per_count) / points_per_count
+    values = np.interp(fine, counts, samples)
+    return np.column_stack([start + fine * PERIOD, values])
+
+
+def conversion_record(inputs, codes, flags=None, per_count=2, lead_counts=40, ramp=None):
+    """Columns of a whole-converter record: one conversion a input, latched codes given.
+
+    Each conversion holds its ramp in counts 0 to 255 and its reset from count 256;
+    the code and flags of a conversion appear from count 258 on, as the logic does.
+    """
+    ramp = sinh_ramp() if ramp is None else ramp
+    flags = flags or [(0, 0)] * len(inputs)
+    total = lead_counts + 512 * len(inputs) + 400
+    t_counts = np.arange(total * per_count) / per_count
+    time = t_counts * PERIOD
+    columns = {name: np.zeros_like(time) for name in ["ramp", "vin_cmp", "reset_mon", "valid", "underrange", "overrange"]}
+    for bit in range(8):
+        columns[f"code{bit}"] = np.zeros_like(time)
+
+    columns["ramp"][:] = ramp[0] - 0.05
+    for index, (vin, code, (under, over)) in enumerate(zip(inputs, codes, flags)):
+        start = lead_counts + 512 * index
+        local = t_counts - start
+        in_ramp = (local >= 0) & (local < COUNTS - 1)
+        columns["ramp"][in_ramp] = np.interp(local[in_ramp], np.arange(COUNTS), ramp)
+        top = (local >= COUNTS - 1) & (local < 300)
+        columns["ramp"][top] = ramp[-1]
+        columns["vin_cmp"][(local >= -200) & (local < 312)] = vin
+        columns["reset_mon"][(local >= 256) & (local < 364)] = 1.0
+        stored = local >= 258
+        if index + 1 < len(inputs):
+            stored &= local < 512 + 258
+        columns["valid"][stored] = 1.0
+        columns["underrange"][stored] = float(under)
+        columns["overrange"][stored] = float(over)
+        for bit in range(8):
+            columns[f"code{bit}"][stored] = float((code >> bit) & 1)
+    columns["time"] = time
+    return columns
+
+
+def write_named_table(path, columns):
+    names = ["time"] + [name for name in columns if name != "time"]
+    data = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in data]
+    path.write_text("\n".join(lines) + "\n")

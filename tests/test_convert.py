@@ -1,0 +1,85 @@
+import numpy as np
+import pytest
+
+from model import convert
+from model.waveform import WaveformError
+from synthetic import conversion_record, sinh_ramp, write_named_table
+
+RAMP = sinh_ramp()
+
+
+def crossing_of(vin):
+    return int(np.flatnonzero(RAMP >= vin)[0]) - 1
+
+
+def run(columns):
+    return convert.conversions(columns)
+
+
+def test_crossing_and_code_error_are_exact():
+    inputs = [0.33, 0.4, 0.47]
+    crossings = [crossing_of(v) for v in inputs]
+    codes = [c + 2 for c in crossings]
+    results = run(conversion_record(inputs, codes))
+    assert [r.crossing for r in results] == crossings
+    assert [r.error for r in results] == [2, 2, 2]
+    assert dict(convert.report(results))["code_error"] == 2
+
+
+def test_error_sign_is_code_less_crossing():
+    crossing = crossing_of(0.42)
+    results = run(conversion_record([0.42], [crossing - 3]))
+    assert results[0].error == -3
+
+
+@pytest.mark.parametrize("errors", [(1, 5), (5, 1)])
+def test_worst_error_is_picked_in_either_order(errors):
+    inputs = [0.36, 0.44]
+    codes = [crossing_of(v) + e for v, e in zip(inputs, errors)]
+    figures = dict(convert.report(run(conversion_record(inputs, codes))))
+    assert figures["code_error"] == 5
+
+
+def test_uncrossed_input_in_range_fails():
+    inputs = [0.4, 0.56]
+    results = run(conversion_record(inputs, [crossing_of(0.4), 255], flags=[(0, 0), (0, 1)]))
+    assert results[1].crossing == convert.COUNTS
+    figures = dict(convert.report(results))
+    assert figures["overrange_560mv"] == 1
+
+    short = sinh_ramp(amplitude=0.015)
+    record = conversion_record([0.5], [255], flags=[(0, 1)], ramp=short)
+    with pytest.raises(WaveformError, match="no code error"):
+        convert.report(run(record))
+
+
+def test_flag_inside_range_is_counted():
+    inputs = [0.4, 0.49]
+    codes = [crossing_of(v) for v in inputs]
+    figures = dict(convert.report(run(conversion_record(inputs, codes, flags=[(0, 0), (0, 1)]))))
+    assert figures["flagged_in_range"] == 1
+
+
+def test_table_round_trip_and_count(tmp_path, capsys):
+    inputs = [0.3, 0.4, 0.5]
+    path = tmp_path / "record.txt"
+    write_named_table(path, conversion_record(inputs, [crossing_of(v) + 1 for v in inputs]))
+    assert convert.main([str(path), "--conversions", "3"]) == 0
+    assert "code_error = 1" in capsys.readouterr().out
+    assert convert.main([str(path), "--conversions", "4"]) == 1
+
+
+def test_missing_column_fails(tmp_path):
+    columns = conversion_record([0.4], [crossing_of(0.4)])
+    del columns["valid"]
+    path = tmp_path / "record.txt"
+    write_named_table(path, columns)
+    assert convert.main([str(path), "--conversions", "1"]) == 1
+
+
+def test_truncated_record_fails(tmp_path):
+    path = tmp_path / "record.txt"
+    write_named_table(path, conversion_record([0.35, 0.45], [crossing_of(0.35), crossing_of(0.45)]))
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    assert convert.main([str(path), "--conversions", "2"]) == 1

@@ -1,0 +1,56 @@
+# damask-ramp
+
+damask-ramp is an 8-bit companding single-slope ADC on IHP SG13G2 for the
+baseband envelope of a duty-cycled sub-GHz wake-up receiver. A linear ramp from
+an integrator drives a subthreshold translinear cell whose output current is
+2·I_B·sinh((v_lin − V_MID)/(n·U_T)). An rppd load returned to the 0.4 V
+reference turns that current into the comparison ramp, so the steps near
+mid-scale are several times finer than at the ends. A continuous-time
+comparator compares the ramp with the input, and the conversion control in
+SystemVerilog latches the count of a 4.096 MHz clock when it trips: 512 counts
+a conversion, 8 kS/s, from a 1.2 V supply (1.08 to 1.32 V, 0 to 70 °C).
+
+```
+ bench I_REF ──► bias ──┬──────────────┬───────────────┬──────────────┐
+                        │ I_INT, V_MID │ I_B (x2)      │              │ comparator bias
+                        ▼              ▼               │              ▼
+   phases ─────► integrator ──v_lin──► sinh cell ──i_sinh──► load ──v_ramp──► comparator ──► cmp
+   (src_on, reset, sink_on)          (2 exp. pairs)   (rppd ‖ cap to VREF)   ▲ vin           │
+        ▲                                                                                    ▼
+        └──────────────────────── conversion control (SystemVerilog, d_cosim) ◄──── clk 4.096 MHz
+                                          └──► code[7:0], valid, underrange, overrange
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Two commands, from a clone:
+
+| command | what it does |
+|---|---|
+| `make sim` | builds the control logic into an ngspice d_cosim model with Verilator and runs one whole conversion bench (0.30, 0.40 and 0.50 V) at typical |
+| `make test` | runs the measurement tests (pytest), then `signoff run signoff/damask_ramp.toml`, the whole sign-off |
+
+The project needs `signoff`, the sign-off command installed on the design
+machines, with ngspice 45 (with XSPICE and its vlnggen script), Verilator,
+g++, GNU make, the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with the
+packages in `requirements.txt`. `.ci/run` installs what is missing and runs
+`make test`. The last line of a sign-off run is its verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+listed in `signoff/pending`, which is the one list of unmet figures and of
+parts not built yet.
+
+## Layout of the repository
+
+| folder | content |
+|---|---|
+| `spice/` | one hand-written subcircuit a block (bias, integrator, sinh_cell, ramp_load, comparator) and the top netlist `damask_ramp.sp`, which benches include |
+| `rtl/` | conversion control and its d_cosim wrapper |
+| `benches/` | ngspice decks, one per figure group; `make_convert_decks.py` writes the two whole-converter decks |
+| `model/` | Python measurements of the ramp, the centre and whole conversions, run after the decks |
+| `tests/` | pytest cases with known answers; `tests/cases/` holds the synthetic inputs, `tests/faults/` the planted faults |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review and failure log |
