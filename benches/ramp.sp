@@ -1,12 +1,14 @@
 ramp chain and comparator over two conversions
-* phases come from pulses through kit inverters; the second conversion is
-* recorded, so count 0 of its ramp begins at 768 counts (187.5 us)
+* the supply ramps from zero with every node at zero, so no operating point is
+* needed and the first conversion shows start-up; phases come from pulses
+* through kit inverters, and the second conversion is recorded, so count 0 of
+* its ramp begins at 768 counts (187.5 us)
 * the ramp bench reads the ramp at every count, and the centre bench reads the
 * comparator's trip with the input at 0.4 V
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-vdd vdd 0 {vdd}
+vdd vdd 0 pwl(0 0 5u {vdd})
 vvref vref 0 {vref}
 iref vdd iref 100n
 
@@ -31,8 +33,7 @@ xcmp vdd 0 ib_cmp ramp vin cmp comparator
 .control
 set num_threads=1
 save v(ramp) v(cmp) v(vmid) v(vlin)
-optran 1 1 1 0 0 0
-tran 20n 250.2u
+tran 20n 250.2u uic
 meas tran vmid_v find v(vmid) at=190u
 meas tran vlin_start_v find v(vlin) at=187.5u
 meas tran vlin_end_v find v(vlin) at=250u

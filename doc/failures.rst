@@ -21,7 +21,8 @@ Flipped-voltage-follower tail without room
    The sinh cell's pair source sat near 0.43 V at V_MID of 0.55 V, while the
    tail gate sat at 0.15 to 0.35 V, so a plain follower tail would have put the
    reference's drain below its source. The first cut held each reference at
-   I_B with a current-comparison servo on the ib port instead.
+   I_B with a current-comparison servo on the ib port instead, which was too
+   slow (below).
 
 Sinh cell output offset
    The first sinh cell had a -68 nA current into the load at V_MID, from mirror
@@ -40,15 +41,49 @@ V_MID spread and reset recovery
    too slowly from the charge that each reset dumps from the integrator: the
    ramp bench showed V_MID 39 mV high as reset closed and still 9 mV high as it
    opened, so the ramp's centre moved by about 13 counts. V_MID is now a
-   replica of the pair reference over an rppd at 500 nA, which holds the pairs'
-   common source near 0.3 V at every corner and leaves about 1 mV as reset
-   opens (ramp bench, tt).
+   replica of the pair reference over a long NMOS diode at 500 nA, which holds
+   the pairs' common source between 0.26 and 0.36 V over the corners and has
+   recovered fully as reset opens (ramp bench, tt). An rppd in place of the
+   long diode held the common source tighter, but it turned the mirror
+   chain's current noise into 123 uV at the ramp (``noise`` bench, tt), since
+   a resistor passes every relative current change at its full 0.3 V drop and
+   a diode only at n·U_T.
 
 Slow e^-x side of the sinh cell
    With the servo tail, the pair whose reference gate takes v_lin follows v_lin
    only as fast as the servo settles, about 3.3 us. The ramp kept falling for
    nine counts after the integrator turned upward, the first step was 0.17 of
-   the sinh law and the low-end ratio was 2.3 (``ramp`` bench, tt).
+   the sinh law and the low-end ratio was 2.3 (``ramp`` bench, tt). Each pair
+   now has a flipped-voltage-follower tail whose gate is driven from the
+   reference's drain through an NMOS source follower, so the loop is local and
+   the output follows v_lin within about 0.2 us. The first step is now 0.84 of
+   the law and both end ratios lie near 5 (``ramp`` bench, tt).
+
+Follower tail in triode
+   With the ib node straight on the tail gate, the gate sat only 16 mV above
+   the pair's common source and the reference ran in triode, so the law's gain
+   was wrong. The NMOS source follower between them gives the reference its
+   drain voltage.
+
+Partner current from drain-induced barrier lowering
+   With the reference's drain near 0.4 V and the partner's at VDD less a PMOS
+   gate-source voltage, the partner carried 1.5 to 3.8 times I_B at x = 0,
+   depending on supply and corner. Matched NMOS cascodes gated by the ib node
+   now hold both pair drains equal.
+
+Follower sink latch-up at ss_cold
+   With the follower's sink gated by the pair's common source, the cell could
+   rest with the tail gate high, the common source at 0 V and the sink off,
+   giving no output at ss_cold. A weak start diode (0.15/10 um) on each tail
+   gate removes that state. Its gate load first cut the margin of pair P at
+   x = -2.7 to 32 degrees; a 4/1 um tail and about 150 fF on the ib node
+   restored 51 degrees (``loop`` bench, tt).
+
+Fold mirror gain
+   The NMOS mirror that turns the e^-x current into a sink had 13% more gain
+   at 0.4 V of drain than at 0.18 V, plus a finger-width mismatch, for a 40 nA
+   centre offset. Equal finger widths and cascodes on both halves brought the
+   offset to 1.6 to 6.1 nA over the corners (sinh cell DC bench).
 
 Comparator offset from the second stage
    A short-channel second-stage device left 1 to 2 mV of systematic offset,
