@@ -17,11 +17,11 @@ xbuf_reset reset reset_in vdd 0 sg13g2_inv_1
 xbuf_sink sink_on sink_in vdd 0 sg13g2_inv_1
 xbuf_src src_on src_in vdd 0 sg13g2_inv_1
 
-xbias vdd 0 iref ib_int_b ib_sink ib_p ib_n ib_cmp vmid bias
+xbias vdd 0 iref ib_int_b ib_p ib_n ib_cmp vmid bias
 * ammeter on the integrator reference, and a probe that moves the sinh cell's
 * input against the frozen integrator to read the centre gain
 vint_probe ib_int ib_int_b 0
-xint vdd 0 ib_int ib_sink vmid src_on reset sink_on vlin_int integrator
+xint vdd 0 ib_int vmid src_on reset sink_on vlin_int integrator
 vlin_probe vlin vlin_int 0
 xsinh vdd 0 ib_p ib_n vmid vlin ramp sinh_cell
 xload vdd 0 vref ramp ramp ramp_load

@@ -20,8 +20,8 @@ xbuf_reset reset reset_in vdd 0 sg13g2_inv_1
 xbuf_sink sink_on sink_in vdd 0 sg13g2_inv_1
 xbuf_src src_on src_in vdd 0 sg13g2_inv_1
 
-xbias vdd 0 iref ib_int ib_sink ib_p ib_n ib_cmp vmid bias
-xint vdd 0 ib_int ib_sink vmid src_on reset sink_on vlin integrator
+xbias vdd 0 iref ib_int ib_p ib_n ib_cmp vmid bias
+xint vdd 0 ib_int vmid src_on reset sink_on vlin integrator
 xsinh vdd 0 ib_p ib_n vmid vlin ramp sinh_cell
 xload vdd 0 vref ramp ramp ramp_load
 vvin vin_src 0 0.4

@@ -73,7 +73,9 @@ First review
      - minor
      - Both decks turn the transient fallback off (``optran 1 1 1 0 0 0``),
        print the operating point figures they rest on, and end with an error
-       when V_MID, the ramp, the trip point or the comparator gain is off.
+       when V_MID, the ramp, the trip point, the comparator gain or a servo
+       bias is off. The transient benches need no operating point: they start
+       from a supply ramp with every node at zero.
      - ``noise`` and ``loop`` benches. A run with the operating point forced
        to fail is not kept as a test yet.
    * - R7
@@ -124,3 +126,35 @@ Second review
        levels (both ends and the centre); each pair must latch codes on
        opposite sides of its level.
      - The model bench, not built yet.
+
+Changes to the plan
+-------------------
+
+The circuits departed from the plan where the kit or a measurement showed the
+plan would fail. Each change was checked by the benches named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Reason
+     - Covered by
+   * - The sinh cell's tails are flipped-voltage-follower loops whose gate is
+       driven through an NMOS source follower, with cascodes holding both
+       pair drains equal.
+     - The pair's common source sits above a plain follower tail's gate, and
+       a current-comparison servo was too slow for the e^-x pair.
+     - ``ramp`` and ``loop`` benches at every corner.
+   * - V_MID is a replica of the pair reference over a long NMOS diode at
+       500 nA.
+     - Stacked diodes at 44 nA spread V_MID from 0.33 to 0.58 V over the
+       corners and recovered too slowly from each reset. A resistor in place
+       of the long diode passed the mirror chain's current noise to V_MID.
+     - ``noise`` bench (vmid_uv) and ``ramp`` bench at every corner.
+   * - I_INT is 22 nA and C_INT 8 pF. The sink's reference is copied from the
+       source's own PMOS diode inside the integrator, so the bias block has no
+       ib_sink output and the integrator no ib_sink port.
+     - Separate bias legs for source and sink gave a 3.6% source-to-sink
+       error (sigma) and too little reach above the reference.
+     - ``centre`` bench (reach_low, reach_high, 30 samples).

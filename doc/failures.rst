@@ -85,6 +85,30 @@ Fold mirror gain
    centre offset. Equal finger widths and cascodes on both halves brought the
    offset to 1.6 to 6.1 nA over the corners (sinh cell DC bench).
 
+Operating point lost in mismatch samples
+   With the transient fallback off, 3 of the 30 mismatch samples of the
+   centre bench found no operating point for the whole chain, and the row had
+   no value. The ramp and centre runs now start from a supply ramp with every
+   node at zero, so they need no operating point, and the first conversion
+   shows start-up.
+
+Source-to-sink mismatch
+   With the integrator's source and sink mirrored from separate bias legs,
+   each a 1/20 um unit at 11 nA in weak inversion, the source-to-sink error
+   had a sigma near 3.6%. The finest step moved by 4.6 counts (sigma) and the
+   input reach above the reference fell to 82 mV at 3 sigma (``centre`` bench,
+   tt, 30 samples). The sink's diode is now fed from the source's own PMOS
+   diode, the current and the capacitor are doubled (22 nA, 8 pF) and the four
+   mirror devices are 2/50 um (PMOS) and 2/100 um (NMOS). The error's sigma is
+   0.9%, and the reach is 142 mV below and 120 mV above the reference at
+   3 sigma. A 44 nA and 16 pF version was dropped, because the larger charge
+   dumped on V_MID at each reset left V_MID 1.7 mV off as reset opened.
+
+Reset switch too weak at ss_cold
+   With 8 pF to reset, a 0.3 um reset switch, whose gate drive sits near
+   threshold at ss_cold, left v_lin 6 mV short of V_MID as reset opened, and
+   the crossing came 14 counts late. The switch is now 1 um wide.
+
 Comparator offset from the second stage
    A short-channel second-stage device left 1 to 2 mV of systematic offset,
    about 0.6 us of delay on the centre slope; replica second stages taking

@@ -1,17 +1,15 @@
-* bias distribution: self-cascoded (composite) mirrors from the bench reference
-* every mirror pair is a long-l current device under a wide short cascode sharing
-* its gate, so the cascode costs about 0.1 V of headroom instead of a vgs
-
-.subckt bias VDD VSS IREF ib_int ib_sink ib_p ib_n ib_cmp vmid
+.subckt bias VDD VSS IREF ib_int ib_p ib_n ib_cmp vmid
 
 * reference diode, 9 units of 11.1 nA for the 100 nA reference
+* each unit is a long current device under a wide short cascode sharing its
+* gate (self-cascode), so a cascode costs about 0.1 V of headroom, not a vgs
 xnref_c IREF IREF nref_m VSS sg13_lv_nmos w=36u l=2u ng=9 as=3.5p ad=3.5p ps=44u pd=44u
 xnref_b nref_m IREF VSS VSS sg13_lv_nmos w=9u l=20u ng=9 as=0.88p ad=0.88p ps=20u pd=20u
 cw_iref IREF VSS 5f
 
-* integrator source reference, one unit sunk from its pmos diode
-xnint_c ib_int IREF nint_m VSS sg13_lv_nmos w=4u l=2u as=1.16p ad=1.16p ps=8.6u pd=8.6u
-xnint_b nint_m IREF VSS VSS sg13_lv_nmos w=1u l=20u as=0.29p ad=0.29p ps=2.6u pd=2.6u
+* integrator reference, two units (22 nA) sunk from its pmos diode
+xnint_c ib_int IREF nint_m VSS sg13_lv_nmos w=8u l=2u ng=2 as=2.32p ad=2.32p ps=16.6u pd=16.6u
+xnint_b nint_m IREF VSS VSS sg13_lv_nmos w=2u l=20u ng=2 as=0.58p ad=0.58p ps=4.6u pd=4.6u
 cw_ib_int ib_int VSS 3f
 
 * comparator reference, 9 units (100 nA) sunk from its pmos diode
@@ -25,11 +23,6 @@ xnp_b np_m IREF VSS VSS sg13_lv_nmos w=9u l=20u ng=9 as=0.88p ad=0.88p ps=20u pd
 xpref_c pref pref pref_m VDD sg13_lv_pmos w=36u l=2u ng=9 as=3.5p ad=3.5p ps=44u pd=44u
 xpref_b pref_m pref VDD VDD sg13_lv_pmos w=9u l=20u ng=9 as=0.88p ad=0.88p ps=20u pd=20u
 cw_pref pref VSS 5f
-
-* integrator sink reference, one unit into its nmos diode
-xpsink_c ib_sink pref psink_m VDD sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.6u pd=8.6u
-xpsink_b psink_m pref VDD VDD sg13_lv_pmos w=1u l=20u as=0.29p ad=0.29p ps=2.6u pd=2.6u
-cw_ib_sink ib_sink VSS 3f
 
 * sinh cell pair currents, 11 units (122 nA) each
 xpp_c ib_p pref pp_m VDD sg13_lv_pmos w=44u l=2u ng=11 as=4.3p ad=4.3p ps=53u pd=53u

@@ -1,14 +1,12 @@
-* damask-ramp converter: five analog blocks, the control logic crossing
-* through d_cosim, and kit inverters that give every control line real edges
-* the deck defines the d_cosim model card conversion_logic, because its
-* library path is the project's build folder
+* the including deck defines the d_cosim model card conversion_logic, since
+* the library's path lies in the project's build folder
 
 .subckt damask_ramp VDD VSS IREF VREF vin clk_in rst_in
 + code0 code1 code2 code3 code4 code5 code6 code7 valid underrange overrange
 
 * analog chain
-xbias VDD VSS IREF ib_int ib_sink ib_p ib_n ib_cmp vmid bias
-xint VDD VSS ib_int ib_sink vmid src_on reset sink_on vlin integrator
+xbias VDD VSS IREF ib_int ib_p ib_n ib_cmp vmid bias
+xint VDD VSS ib_int vmid src_on reset sink_on vlin integrator
 xsinh VDD VSS ib_p ib_n vmid vlin ramp sinh_cell
 xload VDD VSS VREF ramp ramp ramp_load
 xcmp VDD VSS ib_cmp ramp vin cmp comparator
