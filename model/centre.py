@@ -13,13 +13,12 @@ each end is the input that trips at count 0 or count 255, from the reference.
 import argparse
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from model.convert import rising_edges
 from model.ramp import COUNTS, PERIOD, fit_sinh, samples_from_waveform
-from model.waveform import WaveformError, read_named_table, sample_at
+from model.waveform import WaveformError, bench_file, read_named_table, run_post, sample_at
 
 
 def trip_instant(times, level, threshold, start, period=PERIOD):
@@ -60,21 +59,14 @@ def main(argv=None):
     parser.add_argument("--input", type=float, required=True, help="the bench's input, V")
     args = parser.parse_args(argv)
 
-    table_path = Path(args.table)
-    if not table_path.is_absolute():
-        table_path = Path(os.environ.get("SIGNOFF_DIR", ".")) / table_path
-    try:
+
+    def measure():
         reference = environment("SIGNOFF_VREF")
         threshold = 0.5 * environment("SIGNOFF_VDD")
-        table = read_named_table(table_path, ["ramp", "cmp"], min_rows=COUNTS)
-        figures = report(table["time"], table["ramp"], table["cmp"], args.start, args.input, reference, threshold)
-        for name, value in figures:
-            print(f"{name} = {value:.6g}")
-    except WaveformError as error:
-        print(f"centre: {error}", file=sys.stderr)
-        return 1
-    return 0
+        table = read_named_table(bench_file(args.table), ["ramp", "cmp"], min_rows=COUNTS)
+        return report(table["time"], table["ramp"], table["cmp"], args.start, args.input, reference, threshold)
 
+    return run_post("centre", measure)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -8,15 +8,13 @@ reaches the input; the code error is the latched code less that count.
 """
 
 import argparse
-import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
 from model.ramp import COUNTS, PERIOD
-from model.waveform import WaveformError, read_named_table, sample_at
+from model.waveform import WaveformError, bench_file, read_named_table, run_post, sample_at
 
 RESET_COUNT = 256
 READ_COUNT = 320
@@ -145,21 +143,15 @@ def main(argv=None):
     parser.add_argument("--clock-origin", type=float, default=0.0, help="time of a rising clock edge, s")
     args = parser.parse_args(argv)
 
-    table_path = Path(args.table)
-    if not table_path.is_absolute():
-        table_path = Path(os.environ.get("SIGNOFF_DIR", ".")) / table_path
-    try:
-        table = read_named_table(table_path, COLUMNS, min_rows=COUNTS)
+
+    def measure():
+        table = read_named_table(bench_file(args.table), COLUMNS, min_rows=COUNTS)
         results = conversions(table, origin=args.clock_origin)
         if len(results) != args.conversions:
             raise WaveformError(f"{len(results)} whole conversions in the record, expected {args.conversions}")
-        for name, value in report(results):
-            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    except WaveformError as error:
-        print(f"convert: {error}", file=sys.stderr)
-        return 1
-    return 0
+        return report(results)
 
+    return run_post("convert", measure)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -10,14 +10,12 @@ over the samples, and each step is compared with the law's own step.
 """
 
 import argparse
-import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-from model.waveform import WaveformError, read_table, sample_at
+from model.waveform import WaveformError, bench_file, read_table, run_post, sample_at
 
 COUNTS = 256
 PERIOD = 1 / 4.096e6
@@ -163,19 +161,12 @@ def main(argv=None):
     parser.add_argument("--start", type=float, required=True, help="time at which count 0 begins, s")
     args = parser.parse_args(argv)
 
-    table = Path(args.table)
-    if not table.is_absolute():
-        table = Path(os.environ.get("SIGNOFF_DIR", ".")) / table
-    try:
-        data = read_table(table, columns=2, min_rows=COUNTS)
-        samples = samples_from_waveform(data[:, 0], data[:, 1], args.start)
-        for name, value in report(samples):
-            print(f"{name} = {value:.6g}")
-    except WaveformError as error:
-        print(f"ramp: {error}", file=sys.stderr)
-        return 1
-    return 0
 
+    def measure():
+        data = read_table(bench_file(args.table), columns=2, min_rows=COUNTS)
+        return report(samples_from_waveform(data[:, 0], data[:, 1], args.start))
+
+    return run_post("ramp", measure)
 
 if __name__ == "__main__":
     sys.exit(main())

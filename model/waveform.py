@@ -1,6 +1,8 @@
 """Readers for the tables that the benches write with ngspice's wrdata."""
 
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -77,3 +79,24 @@ def read_named_table(path, names, min_rows=1):
 
     data = _parse_rows(path, lines[1:], len(header), min_rows, first=2)
     return {name: data[:, header.index(name.lower())] for name in ["time", *names]}
+
+
+def bench_file(name):
+    """A bench's output file, relative to the run folder that signoff names."""
+    path = Path(name)
+    return path if path.is_absolute() else Path(os.environ.get("SIGNOFF_DIR", ".")) / path
+
+
+def run_post(label, measure):
+    """Print the (name, value) figures that measure() returns, as the benches' posts do.
+
+    A WaveformError prints no figure at all and gives exit status 1.
+    """
+    try:
+        figures = measure()
+    except WaveformError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
