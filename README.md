@@ -23,34 +23,36 @@ a conversion, 8 kS/s, from a 1.2 V supply (1.08 to 1.32 V, 0 to 70 °C).
 
 ## Results
 
-Every figure below comes from `signoff run signoff/damask_ramp.toml`, the run
-that CI repeats, on the schematic netlists with estimated wire loads (no layout
-is drawn yet). Bench and corner are named in each row. The noise figure is an
-estimate from .noise, since ngspice has no periodic noise analysis.
+Every figure below comes from one run of `signoff run signoff/damask_ramp.toml`
+by `.ci/run` on a clean clone of commit 4c8d918, on the schematic netlists with
+estimated wire loads (no layout is drawn yet). Bench and corner are named in
+each row. The noise figure is an estimate from .noise, since ngspice has no
+periodic noise analysis. Rows marked as the project's own come from the design
+review and are not in the specification's table.
 
 | row | limit | result | bench, corner | status |
 |---|---|---|---|---|
-| step_ratio (end step over centre step) | 3 to 12 | 4.82 to 5.72 | ramp, worst at ss_cold | met |
+| step_ratio (end step over centre step) | 3 to 12 | 5.31 to 5.81 | ramp, every corner | met |
 | missing_codes | 0 | 0 | ramp, every corner | met |
-| step_to_law (least step over the fitted law's) | at least 0.3 | 0.774 | ramp, ss_cold | met |
-| noise (ramp node and comparator, 100 Hz to 10 MHz) | at most 150 uV | 136.2 uV | noise, ss_cold | met |
-| centre_offset (input at the finest step less 0.4 V) | within ±8 mV at 3σ | −4.31 to +3.10 mV | centre, tt, 30 samples | met |
-| power (analog supply at 8 kS/s) | at most 12 uW | 4.52 uW | convert_tt, tt | met |
+| step_to_law (least step over the fitted law's) | at least 0.3 | 0.757 | ramp, ss_cold | met |
+| noise (ramp node and comparator, 100 Hz to 10 MHz) | at most 150 uV | 118.2 uV | noise, ss_cold | met |
+| centre_offset (input at the finest step less 0.4 V) | within ±8 mV at 3σ | −4.11 to +2.75 mV | centre, tt, 30 samples | met |
+| power (analog supply at 8 kS/s) | at most 12 uW | 4.62 uW | convert_tt, tt | met (also the 6 uW stretch) |
 | convert_typical (code less crossing count, nine inputs) | at most 8 | 1 | convert_tt, tt | met |
-| convert_corners (0.30, 0.40, 0.50 V) | at most 8 | 1 | convert, tt and ss_cold | met |
-| loop_margin (sinh cell's tail loops) | at least 45° | 49.4° | loop, ss_cold | met |
-| range_flags (flags raised inside 0.30 to 0.50 V) | 0 | 0 | convert and convert_tt, every corner | met |
-| reach_low (input reach below 0.4 V) | at least 100 mV at 3σ | 126.8 mV | centre, tt, 30 samples | met |
-| reach_high (input reach above 0.4 V) | at least 100 mV at 3σ | 81.8 mV | centre, tt, 30 samples | not met, listed in `signoff/pending` |
+| convert_corners (0.30, 0.40, 0.50 V) | at most 8 | 1 | convert, every corner | met |
+| loop_margin (sinh cell's tail loops) | at least 45° | 49.5° | loop, ss_cold | met |
+| range_flags (project's own: flags raised inside 0.30 to 0.50 V) | 0 | 0 | convert and convert_tt, every corner | met |
+| reach_low (project's own: input reach below 0.4 V) | at least 100 mV at 3σ | 142.4 mV | centre, tt, 30 samples | met |
+| reach_high (project's own: input reach above 0.4 V) | at least 100 mV at 3σ | 120.4 mV | centre, tt, 30 samples | met |
 | sndr, model_agreement | 20 dB, 1 local step | not measured | model (not built) | listed in `signoff/pending` |
 | logic bench, flow slack, violations and power | see the specification | not measured | logic and flow (not built) | listed in `signoff/pending` |
 
-The whole converter latched these codes at tt (convert_tt), showing the
-companding: finer steps near 0.4 V than at the ends of the range.
+The whole converter latched these codes at tt in the same run (convert_tt).
+Steps are finer near 0.4 V than at the ends of the range.
 
 | input (V) | 0.25 | 0.30 | 0.325 | 0.35 | 0.375 | 0.40 | 0.425 | 0.45 | 0.475 | 0.50 | 0.55 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| code | 4 | 26 | 41 | 60 | 88 | 132 | 178 | 206 | 225 | 239 | 255, overrange |
+| code | 7 | 28 | 42 | 61 | 88 | 131 | 175 | 203 | 221 | 235 | 255, overrange |
 
 ## Use
 
