@@ -3,9 +3,8 @@ Design review
 
 The plan was reviewed against the requirements alone before any circuit was
 drawn, and read again later against the specification. Each finding below was
-worked as a concrete failing case. The
-table keeps the finding, its severity, the fix taken, and the test or run that
-covers it now. A finding whose cover is a part not built yet says so, and that
+worked as a concrete failing case. The table keeps the finding, its
+severity, the fix taken, and the test or run that covers it now. A finding whose cover is a part not built yet says so, and that
 part stands in ``signoff/pending``.
 
 First review
