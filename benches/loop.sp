@@ -42,7 +42,8 @@ let wl_open = @n.xtail_p_open.nsg13_lv_nmos[w] * 1e6 + @n.xtail_p_open.nsg13_lv_
 let wl_celln = @n.xdut.xtail_n.nsg13_lv_nmos[w] * 1e6 + @n.xdut.xtail_n.nsg13_lv_nmos[l] * 1e9
 let wl_openn = @n.xtail_n_open.nsg13_lv_nmos[w] * 1e6 + @n.xtail_n_open.nsg13_lv_nmos[l] * 1e9
 let wl_dummy = @n.xtail_p_dummy.nsg13_lv_nmos[w] * 1e6 + @n.xtail_p_dummy.nsg13_lv_nmos[l] * 1e9
-if (abs(wl_cell - wl_open) > 1e-6) | (abs(wl_celln - wl_openn) > 1e-6) | (abs(wl_cell - wl_dummy) > 1e-6)
+let wl_dummyn = @n.xtail_n_dummy.nsg13_lv_nmos[w] * 1e6 + @n.xtail_n_dummy.nsg13_lv_nmos[l] * 1e9
+if (abs(wl_cell - wl_open) > 1e-6) | (abs(wl_celln - wl_openn) > 1e-6) | (abs(wl_cell - wl_dummy) > 1e-6) | (abs(wl_celln - wl_dummyn) > 1e-6)
   echo "error: stand-in tails differ from the cell"
   quit 1
 end

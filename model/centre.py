@@ -59,7 +59,6 @@ def main(argv=None):
     parser.add_argument("--input", type=float, required=True, help="the bench's input, V")
     args = parser.parse_args(argv)
 
-
     def measure():
         reference = environment("SIGNOFF_VREF")
         threshold = 0.5 * environment("SIGNOFF_VDD")
@@ -67,6 +66,7 @@ def main(argv=None):
         return report(table["time"], table["ramp"], table["cmp"], args.start, args.input, reference, threshold)
 
     return run_post("centre", measure)
+
 
 if __name__ == "__main__":
     sys.exit(main())

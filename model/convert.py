@@ -143,7 +143,6 @@ def main(argv=None):
     parser.add_argument("--clock-origin", type=float, default=0.0, help="time of a rising clock edge, s")
     args = parser.parse_args(argv)
 
-
     def measure():
         table = read_named_table(bench_file(args.table), COLUMNS, min_rows=COUNTS)
         results = conversions(table, origin=args.clock_origin)
@@ -152,6 +151,7 @@ def main(argv=None):
         return report(results)
 
     return run_post("convert", measure)
+
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -161,12 +161,12 @@ def main(argv=None):
     parser.add_argument("--start", type=float, required=True, help="time at which count 0 begins, s")
     args = parser.parse_args(argv)
 
-
     def measure():
         data = read_table(bench_file(args.table), columns=2, min_rows=COUNTS)
         return report(samples_from_waveform(data[:, 0], data[:, 1], args.start))
 
     return run_post("ramp", measure)
+
 
 if __name__ == "__main__":
     sys.exit(main())
