@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each failure met while the converter was brought up, with its cause and the
-fix taken. Figures name the bench and corner that showed them.
+fix taken. Figures name the bench and corner that showed them. A bench run
+outside the project's own benches (a block swept alone, or a deck kept in a
+working folder) is named as such.
 
 Operating point guard rejected
    ``optran 1 1 1 100n 0 0`` stopped ngspice 45 with "Optran step size larger
@@ -13,7 +15,7 @@ Operating point guard rejected
 Wide single fingers
    A 40 um single-finger PMOS modelled a threshold of 0.57 V against 0.41 V
    for the same width in 5 um fingers, and the comparator's tail collapsed at
-   ss_cold. Single fingers of 40 to 80 um in the sinh cell likewise needed more
+   ss_cold (comparator block bench, before it was added to the project). Single fingers of 40 to 80 um in the sinh cell likewise needed more
    gate voltage as they widened. Every wide device now uses fingers of 5 um or
    less.
 
@@ -28,7 +30,8 @@ Sinh cell output offset
    The first sinh cell had a -68 nA current into the load at V_MID, from mirror
    devices with unequal finger widths and from the weak-inversion NMOS drain
    voltage effect. Equal finger widths, a longer sink mirror and a trimmed copy
-   brought it to -1.4 nA at tt and -6.2 nA at ff_hot (sinh cell DC bench).
+   brought it to -1.4 nA at tt and -6.2 nA at ff_hot (a DC sweep of the sinh
+   cell alone, run outside the project's benches).
 
 Servo margin
    With 1.9 pF on the ib port the servo had 46 degrees of phase margin at tt.
@@ -36,11 +39,12 @@ Servo margin
 
 V_MID spread and reset recovery
    V_MID from two stacked NMOS diodes at 44 nA was 0.33 V at ff_hot and 0.58 V
-   at ss_cold, outside the sinh cell's headroom at both ends (the ``ramp``
+   at ss_cold (an operating point of the bias block alone, run outside the
+   project's benches), outside the sinh cell's headroom at both ends (the ``ramp``
    bench's operating point failed at ss_cold). The same node also recovered
    too slowly from the charge that each reset dumps from the integrator: the
-   ramp bench showed V_MID 39 mV high as reset closed and still 9 mV high as it
-   opened, so the ramp's centre moved by about 13 counts. V_MID is now a
+   ramp bench (a copy that also recorded V_MID, tt) showed V_MID 39 mV high as
+   reset closed and still 9 mV high as it opened, so the ramp's centre moved by about 13 counts. V_MID is now a
    replica of the pair reference over a long NMOS diode at 500 nA, which holds
    the pairs' common source between 0.26 and 0.36 V over the corners and has
    recovered fully as reset opens (ramp bench, tt). An rppd in place of the
@@ -83,7 +87,8 @@ Fold mirror gain
    The NMOS mirror that turns the e^-x current into a sink had 13% more gain
    at 0.4 V of drain than at 0.18 V, plus a finger-width mismatch, for a 40 nA
    centre offset. Equal finger widths and cascodes on both halves brought the
-   offset to 1.6 to 6.1 nA over the corners (sinh cell DC bench).
+   offset to 1.6 to 6.1 nA over the corners (a DC sweep of the sinh cell with
+   the bias block, run outside the project's benches).
 
 Operating point lost in mismatch samples
    With the transient fallback off, 3 of the 30 mismatch samples of the
@@ -100,14 +105,17 @@ Source-to-sink mismatch
    tt, 30 samples). The sink's diode is now fed from the source's own PMOS
    diode, the current and the capacitor are doubled (22 nA, 8 pF) and the four
    mirror devices are 2/50 um (PMOS) and 2/100 um (NMOS). The error's sigma is
-   0.9%, and the reach is 142 mV below and 120 mV above the reference at
-   3 sigma. A 44 nA and 16 pF version was dropped, because the larger charge
-   dumped on V_MID at each reset left V_MID 1.7 mV off as reset opened.
+   0.9% (a deck that measured the two currents directly over 30 samples, run
+   outside the project's benches), and the reach is 142 mV below and 120 mV
+   above the reference at 3 sigma (``centre`` bench). A 44 nA and 16 pF version was dropped, because the larger charge
+   dumped on V_MID at each reset left V_MID 1.7 mV off as reset opened (a copy
+   of the ``ramp`` bench that also recorded V_MID, tt).
 
 Reset switch too weak at ss_cold
    With 8 pF to reset, a 0.3 um reset switch, whose gate drive sits near
    threshold at ss_cold, left v_lin 6 mV short of V_MID as reset opened, and
-   the crossing came 14 counts late. The switch is now 1 um wide.
+   the crossing came 14 counts late (``ramp`` bench, ss_cold). The switch is
+   now 1 um wide.
 
 Comparator offset from the second stage
    A short-channel second-stage device left 1 to 2 mV of systematic offset,
