@@ -11,56 +11,38 @@ vref vref 0 {vref}
 vx xpoint 0 0
 blin vlin_src 0 v = v(vmid) + v(xpoint) * {n_slope} * 8.617333e-5 * (temper + 273.15)
 rlin vlin_src vlin 1k
-xdut vdd 0 ib_p ib_n vmid vlin ramp sinh_cell
+xdut vdd 0 ib_p ib_n vmid vlin ramp drive_p gate_p drive_n gate_n sinh_cell
 xload vdd 0 vref ramp ramp ramp_load
 
-* stand-in tails, switched in for the cell's own in .control
-* sizes must match xtail_p and xtail_n of sinh_cell, checked below
-xtail_p_open xdut.tail_p drive_p 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xtail_n_open xdut.tail_n drive_n 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-
-* dummies put the tail gate capacitance back on the returned node
-vdummy dummy 0 0.3
-xtail_p_dummy dummy xdut.gate_p 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xtail_n_dummy dummy xdut.gate_n 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-
-* loop breaks at the tail gates, closed at dc
-lbreak_p xdut.gate_p drive_p 1G
-cinject_p drive_p inject_p 1G
+* each loop is opened between the follower output and the tail gate, which
+* the cell brings out as separate ports; closed at dc, open above a few hertz
+lbreak_p drive_p gate_p 1G
+cinject_p gate_p inject_p 1G
 vinject_p inject_p 0 dc 0 ac 0
-lbreak_n xdut.gate_n drive_n 1G
-cinject_n drive_n inject_n 1G
+lbreak_n drive_n gate_n 1G
+cinject_n gate_n inject_n 1G
 vinject_n inject_n 0 dc 0 ac 0
+
+* the follower output loses the tail gate's capacitance at the break, so a
+* device of the tail's size (4u/1u) puts it back
+vdummy dummy 0 0.3
+xtail_p_dummy dummy drive_p 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xtail_n_dummy dummy drive_n 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
 .control
 set num_threads=1
 set units=degrees
 optran 1 1 1 0 0 0
 
-let wl_cell = @n.xdut.xtail_p.nsg13_lv_nmos[w] * 1e6 + @n.xdut.xtail_p.nsg13_lv_nmos[l] * 1e9
-let wl_open = @n.xtail_p_open.nsg13_lv_nmos[w] * 1e6 + @n.xtail_p_open.nsg13_lv_nmos[l] * 1e9
-let wl_celln = @n.xdut.xtail_n.nsg13_lv_nmos[w] * 1e6 + @n.xdut.xtail_n.nsg13_lv_nmos[l] * 1e9
-let wl_openn = @n.xtail_n_open.nsg13_lv_nmos[w] * 1e6 + @n.xtail_n_open.nsg13_lv_nmos[l] * 1e9
-let wl_dummy = @n.xtail_p_dummy.nsg13_lv_nmos[w] * 1e6 + @n.xtail_p_dummy.nsg13_lv_nmos[l] * 1e9
-let wl_dummyn = @n.xtail_n_dummy.nsg13_lv_nmos[w] * 1e6 + @n.xtail_n_dummy.nsg13_lv_nmos[l] * 1e9
-if (abs(wl_cell - wl_open) > 1e-6) | (abs(wl_celln - wl_openn) > 1e-6) | (abs(wl_cell - wl_dummy) > 1e-6) | (abs(wl_celln - wl_dummyn) > 1e-6)
-  echo "error: stand-in tails differ from the cell"
-  quit 1
-end
-alter @n.xdut.xtail_p.nsg13_lv_nmos[mult] = 1e-9
-alter @n.xdut.xtail_n.nsg13_lv_nmos[mult] = 1e-9
-
 let worst = 1000
 let failed = 0
 foreach xval -2.7 -2.5 0 2.5
   alter vx dc = $xval
   op
-  let ref_p = @n.xdut.xref_p.nsg13_lv_nmos[ids] * 1e9
-  let ref_n = @n.xdut.xref_n.nsg13_lv_nmos[ids] * 1e9
-  print v(vlin) v(vmid) v(ib_p) v(ib_n) v(xdut.tail_p) v(xdut.tail_n) v(xdut.drain_p) v(xdut.drain_n) v(xdut.gate_p) v(xdut.gate_n) v(ramp)
-  echo "reference currents $&ref_p nA (p) and $&ref_n nA (n)"
-  * the bias cascode holds its current within 0.3% up to 0.2 v under vdd
-  if (v(ib_p) < 0.1) | (v(ib_n) < 0.1) | (v(ib_p) > vdd - 0.25) | (v(ib_n) > vdd - 0.25) | (ref_p < 100) | (ref_n < 100)
+  print v(vlin) v(vmid) v(ib_p) v(ib_n) v(gate_p) v(gate_n) v(ramp)
+  * every bias unit of the pair reference flows through the reference
+  * device, so a bias cascode held in saturation means the loop carries i_b
+  if (v(ib_p) < 0.1) | (v(ib_n) < 0.1) | (v(ib_p) > vdd - 0.25) | (v(ib_n) > vdd - 0.25) | (v(gate_p) < 0.05) | (v(gate_n) < 0.05)
     echo "error: tail loop bias off at x = $xval"
     let failed = failed + 1
   end
@@ -74,9 +56,9 @@ foreach xval -2.7 -2.5 0 2.5
     end
     ac dec 40 10 1g
     if $side = 1
-      let gain = -v(xdut.gate_p) / v(drive_p)
+      let gain = -v(drive_p) / v(gate_p)
     else
-      let gain = -v(xdut.gate_n) / v(drive_n)
+      let gain = -v(drive_n) / v(gate_n)
     end
     let gain_db = db(gain)
     let gain_ph = cph(gain)

@@ -23,7 +23,7 @@ xbias vdd 0 iref ib_int_b ib_p ib_n ib_cmp vmid bias
 vint_probe ib_int ib_int_b 0
 xint vdd 0 ib_int vmid src_on reset sink_on vlin_int integrator
 vlin_probe vlin vlin_int 0
-xsinh vdd 0 ib_p ib_n vmid vlin ramp sinh_cell
+xsinh vdd 0 ib_p ib_n vmid vlin ramp tail_gate_p tail_gate_p tail_gate_n tail_gate_n sinh_cell
 xload vdd 0 vref ramp ramp ramp_load
 vvin vin_src 0 dc 0.4 ac 1
 rvin vin_src vin 1k

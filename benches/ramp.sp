@@ -7,6 +7,11 @@ ramp chain and comparator over two conversions
 * comparator's trip with the input at 0.4 V
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* blocks that a configuration does not list as cells come from their schematics
+.include spice/bias.sp
+.include spice/integrator.sp
+.include spice/ramp_load.sp
+.include spice/comparator.sp
 
 vdd vdd 0 pwl(0 0 5u {vdd})
 vvref vref 0 {vref}
@@ -22,7 +27,7 @@ xbuf_src src_on src_in vdd 0 sg13g2_inv_1
 
 xbias vdd 0 iref ib_int ib_p ib_n ib_cmp vmid bias
 xint vdd 0 ib_int vmid src_on reset sink_on vlin integrator
-xsinh vdd 0 ib_p ib_n vmid vlin ramp sinh_cell
+xsinh vdd 0 ib_p ib_n vmid vlin ramp tail_gate_p tail_gate_p tail_gate_n tail_gate_n sinh_cell
 xload vdd 0 vref ramp ramp ramp_load
 vvin vin_src 0 0.4
 rvin vin_src vin 1k

@@ -7,7 +7,7 @@
 * analog chain
 xbias VDD VSS IREF ib_int ib_p ib_n ib_cmp vmid bias
 xint VDD VSS ib_int vmid src_on reset sink_on vlin integrator
-xsinh VDD VSS ib_p ib_n vmid vlin ramp sinh_cell
+xsinh VDD VSS ib_p ib_n vmid vlin ramp tail_gate_p tail_gate_p tail_gate_n tail_gate_n sinh_cell
 xload VDD VSS VREF ramp ramp ramp_load
 xcmp VDD VSS ib_cmp ramp vin cmp comparator
 cw_ramp ramp VSS 10f

@@ -1,4 +1,4 @@
-.subckt sinh_cell VDD VSS ib_p ib_n vmid vlin iout
+.subckt sinh_cell VDD VSS ib_p ib_n vmid vlin iout drive_p gate_p drive_n gate_n
 
 * pair p, partner draws i_b*exp(x)
 * 5u/2u fingers at 15 nA each, the bias block's vmid replica follows this density
@@ -12,14 +12,16 @@ xshift_p ib_p ib_p drain_p VSS sg13_lv_nmos w=40u l=0.5u ng=8 as=11.6p ad=11.6p 
 xcasc_p diode_p ib_p exp_p VSS sg13_lv_nmos w=40u l=0.5u ng=8 as=11.6p ad=11.6p ps=80.58u pd=80.58u
 
 * flipped-voltage-follower tail, ib_p drives the tail gate through a follower
+* the follower's output (drive_p) and the tail gate (gate_p) are separate
+* ports, joined by the level above, so the loop bench can open the loop there
 xtail_p tail_p gate_p VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xfollow_p VDD ib_p gate_p VSS sg13_lv_nmos w=0.3u l=22u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xfollow_p VDD ib_p drive_p VSS sg13_lv_nmos w=0.3u l=22u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 * follower sink gated by the fixed common source of pair p (about 0.3 v), so its
 * current rises where thresholds fall and ib_p keeps its place above tail_p
-xload_p gate_p tail_p VSS VSS sg13_lv_nmos w=0.3u l=20u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xload_p drive_p tail_p VSS VSS sg13_lv_nmos w=0.3u l=20u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 * the sink alone allows a dead state (gate high, tail_p at 0, sink off), so a
 * weak diode always discharges the tail gate
-xstart_p gate_p gate_p VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u
+xstart_p drive_p drive_p VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u
 * dominant pole of the tail loop, about 150 fF
 xcc_p ib_p VSS cap_cmim w=10u l=10u
 
@@ -31,9 +33,9 @@ xcasc_n diode_n ib_n exp_n VSS sg13_lv_nmos w=40u l=0.5u ng=8 as=11.6p ad=11.6p 
 
 * tail n, its follower sink shares the fixed tail_p
 xtail_n tail_n gate_n VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xfollow_n VDD ib_n gate_n VSS sg13_lv_nmos w=0.3u l=22u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xload_n gate_n tail_p VSS VSS sg13_lv_nmos w=0.3u l=20u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xstart_n gate_n gate_n VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u
+xfollow_n VDD ib_n drive_n VSS sg13_lv_nmos w=0.3u l=22u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xload_n drive_n tail_p VSS VSS sg13_lv_nmos w=0.3u l=20u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xstart_n drive_n drive_n VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u
 xcc_n ib_n VSS cap_cmim w=10u l=10u
 
 * source path, exp(x) into iout
@@ -58,8 +60,8 @@ cw_drain_p drain_p VSS 3f
 cw_drain_n drain_n VSS 3f
 cw_exp_p exp_p VSS 3f
 cw_exp_n exp_n VSS 3f
-cw_gate_p gate_p VSS 2f
-cw_gate_n gate_n VSS 2f
+cw_drive_p drive_p VSS 2f
+cw_drive_n drive_n VSS 2f
 cw_diode_p diode_p VSS 3f
 cw_diode_n diode_n VSS 3f
 cw_fold_out fold_out VSS 2f
