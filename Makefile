@@ -3,6 +3,7 @@ COSIM_DIR := $(BUILD_DIR)/cosim
 COSIM_LIB := $(COSIM_DIR)/conversion_cosim.so
 COSIM_TOP := conversion_cosim
 RTL       := rtl/conversion_control.sv rtl/conversion_cosim.sv
+LAYOUT_DIR := $(BUILD_DIR)/layout
 
 NGSPICE   ?= ngspice
 VLNGGEN   ?= /usr/local/share/ngspice/scripts/vlnggen
@@ -10,7 +11,7 @@ VLNGGEN   ?= /usr/local/share/ngspice/scripts/vlnggen
 PYTHON    ?= python3
 CONFIG    := signoff/damask_ramp.toml
 
-.PHONY: cosim sim test clean
+.PHONY: cosim sim test clean layout layout-png
 
 cosim: $(COSIM_LIB)
 
@@ -27,6 +28,19 @@ $(COSIM_LIB): $(RTL) | $(COSIM_DIR)
 
 $(COSIM_DIR):
 	mkdir -p $@
+
+layout: $(LAYOUT_DIR)/sinh_cell.gds
+
+$(LAYOUT_DIR)/sinh_cell.gds: layout/sinh_cell.py | $(LAYOUT_DIR)
+	$(PYTHON) layout/sinh_cell.py $@
+
+$(LAYOUT_DIR):
+	mkdir -p $@
+
+layout-png: doc/sinh_cell_layout.png
+
+doc/sinh_cell_layout.png: $(LAYOUT_DIR)/sinh_cell.gds layout/plot.py
+	$(PYTHON) layout/plot.py $< $@
 
 # one whole conversion at typical
 sim: cosim

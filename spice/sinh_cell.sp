@@ -53,19 +53,4 @@ xfold_c fold_out vmid fold_m VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=2.32p p
 xfold_b fold_m fold_out VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xout_n_c iout vmid out_m VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u
 xout_n_b out_m fold_out VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-
-cw_tail_p tail_p VSS 5f
-cw_tail_n tail_n VSS 5f
-cw_drain_p drain_p VSS 3f
-cw_drain_n drain_n VSS 3f
-cw_exp_p exp_p VSS 3f
-cw_exp_n exp_n VSS 3f
-cw_drive_p drive_p VSS 2f
-cw_drive_n drive_n VSS 2f
-cw_diode_p diode_p VSS 3f
-cw_diode_n diode_n VSS 3f
-cw_fold_out fold_out VSS 2f
-cw_fold_m fold_m VSS 2f
-cw_out_m out_m VSS 2f
-cw_iout iout VSS 5f
 .ends sinh_cell
