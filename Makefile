@@ -10,8 +10,9 @@ VLNGGEN   ?= /usr/local/share/ngspice/scripts/vlnggen
 
 PYTHON    ?= python3
 CONFIG    := signoff/damask_ramp.toml
+CONFIGS   := signoff/sinh_cell.toml $(CONFIG)
 
-.PHONY: cosim sim test clean layout layout-png
+.PHONY: cosim sim test clean layout layout-png crossings
 
 cosim: $(COSIM_LIB)
 
@@ -46,9 +47,19 @@ doc/sinh_cell_layout.png: $(LAYOUT_DIR)/sinh_cell.gds layout/plot.py
 sim: cosim
 	signoff sim $(CONFIG) convert --corner tt
 
-test: cosim
+test: cosim layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# each block's shortest bench at the crossings, then the centre bench's reach
+# over 30 mismatch samples; outside CI
+CROSSINGS := ss_cold_bcs,ff_hot_low_wcs
+
+crossings: cosim layout
+	signoff sim benches/crossings.toml ramp loop noise comparator hold \
+		--corner $(CROSSINGS) --samples 0 --out $(BUILD_DIR)/crossings/blocks
+	signoff sim benches/crossings.toml centre \
+		--corner $(CROSSINGS) --out $(BUILD_DIR)/crossings/centre
 
 clean:
 	rm -rf $(BUILD_DIR)

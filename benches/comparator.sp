@@ -108,13 +108,26 @@ noise v(xdut.out2) voff dec 20 100 10meg 1
 let noise_uv = 1e6*onoise_total/10^($gain_value/20)
 echo "noise_uv = $&noise_uv"
 
-* tail headroom at the top of the input range
-alterparam vinn_dc = 0.55
+* tail headroom at 0.52 V, the top of the input range with 20 mV to spare
+alterparam vinn_dc = 0.52
 reset
 op
 let tail_vsd = v(vdd) - v(xdut.cs)
 let tail_vdsat = @n.xdut.xtail1.nsg13_lv_pmos[vdss]
 let tail_margin_mv = 1000*(tail_vsd - tail_vdsat)
 echo "tail_margin_mv = $&tail_margin_mv"
+
+* cascode and pair headroom at the bottom of the input range
+alterparam vinn_dc = 0.3
+reset
+op
+let cascode_vsd = v(xdut.pdn) - v(xdut.out1)
+let cascode_vdsat = @n.xdut.xcasn.nsg13_lv_pmos[vdss]
+let cascode_margin_mv = 1000*(cascode_vsd - cascode_vdsat)
+echo "cascode_margin_mv = $&cascode_margin_mv"
+let pair_vsd = v(xdut.cs) - v(xdut.pdn)
+let pair_vdsat = @n.xdut.xinn.nsg13_lv_pmos[vdss]
+let pair_margin_mv = 1000*(pair_vsd - pair_vdsat)
+echo "pair_margin_mv = $&pair_margin_mv"
 .endc
 .end

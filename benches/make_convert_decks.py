@@ -35,7 +35,7 @@ def deck(title, note, levels):
 * written by benches/make_convert_decks.py
 * the supply ramps from zero and rst is held until 80 us, while vmid charges
 * its 5 pF; count 0 of the first conversion then begins at clock edge 585
-* (142.8 us), and the input steps 40 us before each ramp
+* (142.8 us), and the input steps 40 us before each ramp, while the hold tracks
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .model conversion_logic d_cosim simulation="$ROOT/build/cosim/conversion_cosim.so" delay=1p
@@ -50,15 +50,18 @@ vsig sig 0 {input_steps(levels)}
 rsig sig vin_cmp 1k
 
 xadc vdd 0 iref vref vin_cmp clk_in rst_in
-+ code0 code1 code2 code3 code4 code5 code6 code7 valid underrange overrange damask_ramp
++ code0 code1 code2 code3 code4 code5 code6 code7 valid underrange overrange done damask_ramp
 
 * reltol is relaxed to 1e-3 for the whole converter: a three-conversion run at
 * tt latched the same codes as at 1e-4 in two thirds of the time
-.option method=gear reltol=1e-3
+* the XSPICE bridges make ngspice cut trtol to 1, which costs every analog
+* edge several times its time steps; xtrtol=7 restores the analog default and
+* left the codes of the three-conversion run at tt unchanged in 0.41 of the time
+.option method=gear reltol=1e-3 xtrtol=7
 
 .control
 set num_threads=1
-save v(xadc.ramp) v(vin_cmp) v(xadc.reset_drv) v(valid) v(underrange) v(overrange) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdd) v(vdd)
+save v(xadc.ramp) v(vin_cmp) v(xadc.reset_drv) v(valid) v(underrange) v(overrange) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdd) v(vdd)
 tran 30.517578125n {us(stop)}
 meas tran supply_a avg i(vdd) from={us(power_from)} to={us(power_to)}
 meas tran supply_v find v(vdd) at={us(power_from)}
@@ -69,7 +72,7 @@ let ramp = v(xadc.ramp)
 let reset_mon = v(xadc.reset_drv)
 set wr_singlescale
 set wr_vecnames
-wrdata convert.txt ramp vin_cmp reset_mon valid underrange overrange code0 code1 code2 code3 code4 code5 code6 code7
+wrdata convert.txt ramp vin_cmp reset_mon valid underrange overrange done code0 code1 code2 code3 code4 code5 code6 code7
 .endc
 .end
 """

@@ -1,6 +1,8 @@
 noise: ramp node and comparator noise at mid-scale, with the sampled terms
 * the chain is frozen at mid-scale by the reset switch, and the comparator is
-* held at its trip point by a dc search; every share is referred to the ramp
+* held at its trip point by a dc search with the input hold tracking; every
+* share is referred to the ramp, but kT/C of the hold, which sits at the
+* comparator's input already
 * estimate from .noise: ngspice has no periodic noise analysis
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -17,17 +19,41 @@ xbuf_reset reset reset_in vdd 0 sg13g2_inv_1
 xbuf_sink sink_on sink_in vdd 0 sg13g2_inv_1
 xbuf_src src_on src_in vdd 0 sg13g2_inv_1
 
-xbias vdd 0 iref ib_int_b ib_p ib_n ib_cmp vmid bias
-* ammeter on the integrator reference, and a probe that moves the sinh cell's
-* input against the frozen integrator to read the centre gain
-vint_probe ib_int ib_int_b 0
+xbias vdd 0 iref ib_int ib_p ib_n ib_cmp vmid bias
+* a probe that moves the sinh cell's input against the frozen integrator to
+* read the centre gain
 xint vdd 0 ib_int vmid src_on reset sink_on vlin_int integrator
 vlin_probe vlin vlin_int 0
 xsinh vdd 0 ib_p ib_n vmid vlin ramp tail_gate_p tail_gate_p tail_gate_n tail_gate_n sinh_cell
 xload vdd 0 vref ramp ramp ramp_load
 vvin vin_src 0 dc 0.4 ac 1
 rvin vin_src vin 1k
-xcmp vdd 0 ib_cmp ramp vin cmp comparator
+vtrack_in track_in 0 0
+xbuf_track track track_in vdd 0 sg13g2_inv_1
+xhold vdd 0 vin track vheld input_hold
+xcmp vdd 0 ib_cmp ramp vheld cmp comparator
+* ac current into the held node, to read the hold capacitance with the switch open
+ichold 0 vheld dc 0 ac 0
+
+* a second bias and integrator with the source steered into a sense source,
+* whose current noise is read through a noiseless transresistance of 1 ohm
+iref_src vdd iref_src 100n
+xbias_src vdd 0 iref_src ib_int_src ib_p_src ib_n_src ib_cmp_src vmid_src bias
+vib_p_src ib_p_src 0 0.6
+vib_n_src ib_n_src 0 0.6
+vib_cmp_src vdd ib_cmp_src 0.6
+* the sense returns to a fixed source, so vmid's own noise drives no current
+* through the integrating capacitor into the sense
+xint_src vdd 0 ib_int_src vmid_src src_on_src reset_src sink_on_src vlin_src integrator
+vsense vlin_src vfix_src 0
+vfix_src vfix_src 0 0.44
+hsense sense 0 vsense 1
+vsrc_src_in src_src_in 0 0
+vreset_src_in reset_src_in 0 {vdd}
+vsink_src_in sink_src_in 0 {vdd}
+xbuf_src_src src_on_src src_src_in vdd 0 sg13g2_inv_1
+xbuf_reset_src reset_src reset_src_in vdd 0 sg13g2_inv_1
+xbuf_sink_src sink_on_src sink_src_in vdd 0 sg13g2_inv_1
 * ac current into the integrator node, to read its capacitance at 1 GHz
 icint 0 vlin_int dc 0 ac 0
 
@@ -39,7 +65,9 @@ optran 1 1 1 0 0 0
 op
 set vmid_v = $&v(vmid)
 set ramp_v = $&v(ramp)
-set i_int = $&i(vint_probe)
+let source_a = abs(i(vsense))
+set source_current = $&source_a
+set supply_v = $&v(vdd)
 echo "vmid_v = $vmid_v"
 echo "ramp_centre_v = $ramp_v"
 if $vmid_v < 0.2 | $vmid_v > 0.9
@@ -126,16 +154,47 @@ let n = sqrt(mean(band * held) * length(band)) * $gain_centre * 1e6
 set vmid_uv = $&n
 
 * kT/C of the integrator and its accumulated current noise over 65 us
+* integrator source current, thermal and flicker, integrated on the capacitor
+* from the end of reset to the centre count: charge variance is the current
+* spectrum through the window sin^2(pi f T)/(pi f)^2 with T = 65 us
+if $source_current < 15e-9 | $source_current > 30e-9
+  echo "noise: integrator source current off, operating point not trusted"
+  quit 1
+end
+noise v(sense) vvin dec 20 100 10meg 1
+setplot previous
+let nn = length(frequency)
+let fm = (frequency[1,nn-1] + frequency[0,nn-2]) / 2
+let band = (onoise_spectrum[0,nn-2]^2 + onoise_spectrum[1,nn-1]^2) / 2 * (frequency[1,nn-1] - frequency[0,nn-2])
+let window = (sin(pi * fm * 65e-6) / (pi * fm))^2
+let n = sqrt(mean(band * window) * length(band)) / $c_int * $gain_centre * 1e6
+set integ_uv = $&n
+let shot = sqrt(1.602177e-19 * $source_current * 65e-6) / $c_int * $gain_centre * 1e6
+echo "integrator_shot_uv = $&shot"
+
+* hold capacitance with the switch open
+alter vtrack_in dc = $supply_v
+alter vvin ac = 0
+alter ichold ac = 1
+op
+ac lin 1 1g 1g
+let c = 1 / (2 * pi * 1e9 * mag(v(vheld)))
+set c_hold = $&c
+let c_pf = c * 1e12
+echo "c_hold_pf = $&c_pf"
+
+* kT/C of the integrator and the hold
 let kelvin = @rvin[temp] + 273.15
 let ktc = sqrt(1.380649e-23 * kelvin / $c_int) * $gain_centre * 1e6
-let integ = sqrt(1.602177e-19 * abs($i_int) * 65e-6) / $c_int * $gain_centre * 1e6
+let kt_hold = sqrt(1.380649e-23 * kelvin / $c_hold) * 1e6
 let comparator = sqrt($input_uv^2 - $ramp_uv^2)
-let total = sqrt($input_uv^2 + $vmid_uv^2 + ktc^2 + integ^2)
+let total = sqrt($input_uv^2 + $vmid_uv^2 + ktc^2 + $integ_uv^2 + kt_hold^2)
 echo "ramp_uv = $ramp_uv"
 echo "comparator_uv = $&comparator"
 echo "vmid_uv = $vmid_uv"
 echo "ktc_uv = $&ktc"
-echo "integrator_uv = $&integ"
+echo "integrator_uv = $integ_uv"
+echo "hold_ktc_uv = $&kt_hold"
 echo "total_uv = $&total"
 .endc
 .end

@@ -1,4 +1,4 @@
-ramp chain and comparator over two conversions
+ramp chain, input hold and comparator over two conversions
 * the supply ramps from zero with every node at zero, so no operating point is
 * needed and the first conversion shows start-up; phases come from pulses
 * through kit inverters, and the second conversion is recorded, so count 0 of
@@ -12,18 +12,22 @@ ramp chain and comparator over two conversions
 .include spice/integrator.sp
 .include spice/ramp_load.sp
 .include spice/comparator.sp
+.include spice/input_hold.sp
 
 vdd vdd 0 pwl(0 0 5u {vdd})
 vvref vref 0 {vref}
 iref vdd iref 100n
 
-* reset 0-107, predischarge 108-245, pre-roll and ramp 246-511
+* reset 0-107, predischarge 108-245, pre-roll and ramp 246-511; the hold
+* tracks in 0-245
 vreset_in reset_in 0 pulse({vdd} 0 0 1n 1n 26.3671875u 125u)
 vsink_in sink_in 0 pulse({vdd} 0 26.3671875u 1n 1n 33.69140625u 125u)
 vsrc_in src_in 0 pulse({vdd} 0 60.05859375u 1n 1n 64.94140625u 125u)
+vtrack_in track_in 0 pulse({vdd} 0 0 1n 1n 60.05859375u 125u)
 xbuf_reset reset reset_in vdd 0 sg13g2_inv_1
 xbuf_sink sink_on sink_in vdd 0 sg13g2_inv_1
 xbuf_src src_on src_in vdd 0 sg13g2_inv_1
+xbuf_track track track_in vdd 0 sg13g2_inv_1
 
 xbias vdd 0 iref ib_int ib_p ib_n ib_cmp vmid bias
 xint vdd 0 ib_int vmid src_on reset sink_on vlin integrator
@@ -31,7 +35,8 @@ xsinh vdd 0 ib_p ib_n vmid vlin ramp tail_gate_p tail_gate_p tail_gate_n tail_ga
 xload vdd 0 vref ramp ramp ramp_load
 vvin vin_src 0 0.4
 rvin vin_src vin 1k
-xcmp vdd 0 ib_cmp ramp vin cmp comparator
+xhold vdd 0 vin track vheld input_hold
+xcmp vdd 0 ib_cmp ramp vheld cmp comparator
 
 .option method=gear reltol=1e-4
 

@@ -138,3 +138,39 @@ Conversion start read early
    from a sampled record, and an edge interpolated between samples landed a
    quarter count early, so every crossing count was one too high. The start is
    now snapped to the clock edge that the output follows.
+
+Whole-converter benches too slow for CI
+   convert_tt (eleven conversions) had not finished after its 25-minute
+   time-out in a clean-clone CI run, and convert took 3.7 minutes at tt
+   with the machine otherwise idle. The XSPICE bridges make ngspice cut
+   trtol from 7 to 1, so every analog edge took several times its time
+   steps. ``.option xtrtol=7`` restores the analog default: the
+   three-conversion deck at tt took 92 s against 223 s and latched the same
+   codes (28, 131, 235). A larger maximum time step changed nothing, and
+   clock edges of 5 ns in place of 1 ns made the run slower, so both were
+   left as they were (``convert`` deck at tt, run by hand).
+
+Integrator noise read through V_MID
+   The first current-noise deck returned the integrator's sense source to
+   V_MID, so V_MID's own noise drove current through the integrating
+   capacitor into the sense, and the bias chain's V_MID devices showed up as
+   integrator noise (101 uV at the ramp at tt). The sense now returns to a
+   fixed source, which gives 75 uV at tt, against 44 uV for shot noise alone
+   (``noise`` bench, tt). Flicker of the 2/50 um PMOS mirror pair and of the
+   bias legs that feed it dominates in the 65 us window.
+
+Layout shorts from duplicated strips
+   The kit's MOS PCell draws some source and drain strips twice, and halves
+   that abut put strips at positions such as 28.909999 and 28.91 um. The
+   drawing script counted these as separate strips, wired the wrong one, and
+   LVS found VDD shorted to iout. Strips are now merged by position rounded to
+   1 nm (``signoff run`` of the sinh cell, lvs).
+
+Layout rule misses in the first drawing
+   Via pads of 0.39 um on 0.3 um Metal2 buses left 0.04 um notches (M2.b), a
+   lone 0.3 um Metal2 pad fell under the minimum area (M2.d), a strip from a
+   capacitor's top plate made a step that KLayout measured as too narrow
+   (TM1.a), and pin boxes were wider than the 0.29 um gate bars they marked
+   (Pin.e). Pads now match the bus width, lone pads use the larger stack,
+   the strip shares the plate's edge, and pin boxes are 0.2 um (``signoff
+   run`` of the sinh cell, drc).

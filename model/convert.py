@@ -20,7 +20,7 @@ RESET_COUNT = 256
 READ_COUNT = 320
 LOGIC_HIGH = 0.5
 CODE_BITS = [f"code{bit}" for bit in range(8)]
-COLUMNS = ["ramp", "vin_cmp", "reset_mon", "valid", "underrange", "overrange", *CODE_BITS]
+COLUMNS = ["ramp", "vin_cmp", "reset_mon", "valid", "underrange", "overrange", "done", *CODE_BITS]
 
 
 @dataclass(frozen=True)
@@ -31,6 +31,7 @@ class Conversion:
     valid: bool
     underrange: bool
     overrange: bool
+    strobes: int
 
     @property
     def in_range(self):
@@ -84,6 +85,7 @@ def count_start(edge, origin=0.0, period=PERIOD):
 def conversions(table, period=PERIOD, origin=0.0):
     times = table["time"]
     result = []
+    strobes = rising_edges(times, table["done"])
     for reset_edge in rising_edges(times, table["reset_mon"]):
         start = count_start(reset_edge, origin, period) - RESET_COUNT * period
         read = start + READ_COUNT * period
@@ -92,6 +94,8 @@ def conversions(table, period=PERIOD, origin=0.0):
 
         def level(name, at=read):
             return bool(sample_at(times, table[name], [at])[0] > LOGIC_HIGH)
+
+        after_ramp = (strobes >= start + RESET_COUNT * period) & (strobes < start + 2 * RESET_COUNT * period)
 
         vin = float(np.mean(sample_at(times, table["vin_cmp"], start + period * np.arange(COUNTS))))
         result.append(
@@ -102,6 +106,7 @@ def conversions(table, period=PERIOD, origin=0.0):
                 valid=level("valid"),
                 underrange=level("underrange"),
                 overrange=level("overrange"),
+                strobes=int(np.count_nonzero(after_ramp)),
             )
         )
     return result
@@ -125,6 +130,7 @@ def report(results, low=0.30, high=0.50):
         ]
     invalid = [item for item in results if not item.valid]
     figures.append(("invalid_conversions", len(invalid)))
+    figures.append(("done_missed", sum(1 for item in results if item.strobes != 1)))
     flagged = [item for item in judged if item.underrange or item.overrange]
     figures.append(("flagged_in_range", len(flagged)))
     worst = max(judged, key=lambda item: abs(item.error) if item.in_range and item.valid else np.inf)

@@ -5,16 +5,19 @@ module conversion_control (
   output logic       src_on,
   output logic       reset,
   output logic       sink_on,
+  output logic       track,
   output logic [7:0] code,
   output logic       valid,
   output logic       underrange,
-  output logic       overrange
+  output logic       overrange,
+  output logic       done
 );
 
   // phase plan
   localparam logic [8:0] RESET_FIRST        = 9'd256;
   localparam logic [8:0] PREDISCHARGE_FIRST = 9'd364;
   localparam logic [8:0] PREROLL_FIRST      = 9'd502;
+  localparam logic [8:0] HOLD_FIRST         = PREROLL_FIRST;
 
   // the synchroniser delays the comparator by two counts
   localparam logic [8:0] WINDOW_FIRST = 9'd2;
@@ -58,11 +61,13 @@ module conversion_control (
       src_on  <= 1'b0;
       reset   <= 1'b1;
       sink_on <= 1'b0;
+      track   <= 1'b0;
     end else begin
       count   <= count_next;
       src_on  <= count_next < RESET_FIRST || count_next >= PREROLL_FIRST;
       reset   <= count_next >= RESET_FIRST && count_next < PREDISCHARGE_FIRST;
       sink_on <= count_next >= PREDISCHARGE_FIRST && count_next < PREROLL_FIRST;
+      track   <= count_next >= RESET_FIRST && count_next < HOLD_FIRST;
     end
   end
 
@@ -121,6 +126,14 @@ module conversion_control (
       underrange <= below_window;
       overrange  <= !found;
     end
+  end
+
+  // one-count strobe with each new code
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n)
+      done <= 1'b0;
+    else
+      done <= load;
   end
 
 endmodule

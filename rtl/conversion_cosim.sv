@@ -1,19 +1,21 @@
 // d_cosim reorders the ports of the loaded module, so the control crosses as
 // one input and one output vector. d_cosim lists each vector MSB first.
 //   digital_in  = {rst, cmp, clk}
-//   digital_out = {overrange, underrange, valid, code[7:0], sink_on, reset, src_on}
+//   digital_out = {done, overrange, underrange, valid, code[7:0], track, sink_on, reset, src_on}
 module conversion_cosim (
   input  logic [2:0]  digital_in,
-  output logic [13:0] digital_out
+  output logic [15:0] digital_out
 );
 
   logic [7:0] code;
   logic       src_on;
   logic       reset;
   logic       sink_on;
+  logic       track;
   logic       valid;
   logic       underrange;
   logic       overrange;
+  logic       done;
 
   conversion_control control (
     .clk        (digital_in[0]),
@@ -22,12 +24,14 @@ module conversion_cosim (
     .src_on     (src_on),
     .reset      (reset),
     .sink_on    (sink_on),
+    .track      (track),
     .code       (code),
     .valid      (valid),
     .underrange (underrange),
-    .overrange  (overrange)
+    .overrange  (overrange),
+    .done       (done)
   );
 
-  assign digital_out = {overrange, underrange, valid, code, sink_on, reset, src_on};
+  assign digital_out = {done, overrange, underrange, valid, code, track, sink_on, reset, src_on};
 
 endmodule

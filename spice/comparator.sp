@@ -3,7 +3,8 @@
 * pmos mirror from ib_cmp, 100 nA a unit
 xref ib_cmp ib_cmp VDD VDD sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
-* tail, 12 units
+* tail, 14 units
+* 1.4 uA holds the centre-slope delay under 0.13 us at ss_cold
 xtail1 cs ib_cmp VDD VDD sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xtail2 cs ib_cmp VDD VDD sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xtail3 cs ib_cmp VDD VDD sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -16,38 +17,60 @@ xtail9 cs ib_cmp VDD VDD sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.
 xtail10 cs ib_cmp VDD VDD sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xtail11 cs ib_cmp VDD VDD sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xtail12 cs ib_cmp VDD VDD sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xtail13 cs ib_cmp VDD VDD sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xtail14 cs ib_cmp VDD VDD sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * input pair with wells at cs
-* 40 um2 a side for offset and flicker noise, 5 um fingers because wider ones model a higher threshold
-xinp dn vinp cs cs sg13_lv_pmos w=40u l=1u ng=8 as=11.6p ad=11.6p ps=80.58u pd=80.58u
-xinn out1 vinn cs cs sg13_lv_pmos w=40u l=1u ng=8 as=11.6p ad=11.6p ps=80.58u pd=80.58u
+* cs rises with the ramp until the trip and pushes gate-to-well charge onto the
+* held input at vinn. 40/0.5 carries half the charge of 40/1, and its lower vgs
+* leaves the tail 100 mV of room at ss_cold with 0.52 V in. Fingers stay at
+* 5 um, because wider ones model a higher threshold.
+xinp pdp vinp cs cs sg13_lv_pmos w=40u l=0.5u ng=8 as=11.6p ad=11.6p ps=80.58u pd=80.58u
+xinn pdn vinn cs cs sg13_lv_pmos w=40u l=0.5u ng=8 as=11.6p ad=11.6p ps=80.58u pd=80.58u
 
-* mirror load, 6 units a side
+* drain cascodes, gates at VSS
+* they keep the pair's drain capacitance off dn and out1, which sets the delay;
+* 4/1 shares the room with the pair at 0.3 V in
+xcasp dn VSS pdp cs sg13_lv_pmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xcasn out1 VSS pdn cs sg13_lv_pmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+
+* mirror load, 7 units a side
 * the second stage device is one more unit of the same load, so the first stage
-* trips at the mirror's own gate voltage at every corner.
-xlda1 dn dn VSS VSS sg13_lv_nmos w=2.5u l=2u as=0.725p ad=0.725p ps=5.58u pd=5.58u
-xlda2 dn dn VSS VSS sg13_lv_nmos w=2.5u l=2u as=0.725p ad=0.725p ps=5.58u pd=5.58u
-xlda3 dn dn VSS VSS sg13_lv_nmos w=2.5u l=2u as=0.725p ad=0.725p ps=5.58u pd=5.58u
-xlda4 dn dn VSS VSS sg13_lv_nmos w=2.5u l=2u as=0.725p ad=0.725p ps=5.58u pd=5.58u
-xlda5 dn dn VSS VSS sg13_lv_nmos w=2.5u l=2u as=0.725p ad=0.725p ps=5.58u pd=5.58u
-xlda6 dn dn VSS VSS sg13_lv_nmos w=2.5u l=2u as=0.725p ad=0.725p ps=5.58u pd=5.58u
-xldb1 out1 dn VSS VSS sg13_lv_nmos w=2.5u l=2u as=0.725p ad=0.725p ps=5.58u pd=5.58u
-xldb2 out1 dn VSS VSS sg13_lv_nmos w=2.5u l=2u as=0.725p ad=0.725p ps=5.58u pd=5.58u
-xldb3 out1 dn VSS VSS sg13_lv_nmos w=2.5u l=2u as=0.725p ad=0.725p ps=5.58u pd=5.58u
-xldb4 out1 dn VSS VSS sg13_lv_nmos w=2.5u l=2u as=0.725p ad=0.725p ps=5.58u pd=5.58u
-xldb5 out1 dn VSS VSS sg13_lv_nmos w=2.5u l=2u as=0.725p ad=0.725p ps=5.58u pd=5.58u
-xldb6 out1 dn VSS VSS sg13_lv_nmos w=2.5u l=2u as=0.725p ad=0.725p ps=5.58u pd=5.58u
+* trips at the mirror's own gate voltage at every corner. l = 3u keeps the
+* units saturated at ff_hot, where 2u units sat at 0.1 V of drain and moved the
+* trip by 0.7 mV.
+xlda1 dn dn VSS VSS sg13_lv_nmos w=2u l=3u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xlda2 dn dn VSS VSS sg13_lv_nmos w=2u l=3u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xlda3 dn dn VSS VSS sg13_lv_nmos w=2u l=3u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xlda4 dn dn VSS VSS sg13_lv_nmos w=2u l=3u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xlda5 dn dn VSS VSS sg13_lv_nmos w=2u l=3u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xlda6 dn dn VSS VSS sg13_lv_nmos w=2u l=3u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xlda7 dn dn VSS VSS sg13_lv_nmos w=2u l=3u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xldb1 out1 dn VSS VSS sg13_lv_nmos w=2u l=3u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xldb2 out1 dn VSS VSS sg13_lv_nmos w=2u l=3u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xldb3 out1 dn VSS VSS sg13_lv_nmos w=2u l=3u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xldb4 out1 dn VSS VSS sg13_lv_nmos w=2u l=3u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xldb5 out1 dn VSS VSS sg13_lv_nmos w=2u l=3u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xldb6 out1 dn VSS VSS sg13_lv_nmos w=2u l=3u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xldb7 out1 dn VSS VSS sg13_lv_nmos w=2u l=3u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * second stage, one unit against one pmos unit
-xcs out2 out1 VSS VSS sg13_lv_nmos w=2.5u l=2u as=0.725p ad=0.725p ps=5.58u pd=5.58u
+xcs out2 out1 VSS VSS sg13_lv_nmos w=2u l=3u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xsrc out2 ib_cmp VDD VDD sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * output inverter
-* its pull-up is starved to two units, so the crowbar current near the trip stays at 200 nA.
+* its pull-up is starved to two units, so the crowbar current near the trip
+* stays at 200 nA; minimum devices keep the load on out2 small
 xstv1 vinv ib_cmp VDD VDD sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xstv2 vinv ib_cmp VDD VDD sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xinvp cmp out2 vinv VDD sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xinvn cmp out2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xinvp cmp out2 vinv VDD sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xinvn cmp out2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.044p ad=0.044p ps=0.88u pd=0.88u
 
+cw_cs cs VSS 5f
+cw_pdp pdp VSS 2f
+cw_pdn pdn VSS 2f
+cw_dn dn VSS 3f
+cw_out1 out1 VSS 3f
+cw_out2 out2 VSS 2f
 cw_cmp cmp VSS 5f
 .ends

@@ -60,6 +60,14 @@ def test_flag_inside_range_is_counted():
     assert figures["flagged_in_range"] == 1
 
 
+def test_missing_done_strobe_is_counted():
+    inputs = [0.35, 0.45]
+    codes = [crossing_of(v) for v in inputs]
+    assert dict(convert.report(run(conversion_record(inputs, codes))))["done_missed"] == 0
+    figures = dict(convert.report(run(conversion_record(inputs, codes, strobes=False))))
+    assert figures["done_missed"] == 2
+
+
 def test_table_round_trip_and_count(tmp_path, capsys):
     inputs = [0.3, 0.4, 0.5]
     path = tmp_path / "record.txt"

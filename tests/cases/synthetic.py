@@ -37,18 +37,19 @@ def ramp_table(samples, start=10e-6, points_per_count=4):
     return np.column_stack([start + fine * PERIOD, values])
 
 
-def conversion_record(inputs, codes, flags=None, per_count=2, lead_counts=40, ramp=None):
+def conversion_record(inputs, codes, flags=None, per_count=2, lead_counts=40, ramp=None, strobes=True):
     """Columns of a whole-converter record: one conversion a input, latched codes given.
 
     Each conversion holds its ramp in counts 0 to 255 and its reset from count 256;
-    the code and flags of a conversion appear from count 258 on, as the logic does.
+    the code and flags of a conversion appear from count 258 on, as the logic does,
+    with a one-count done strobe in count 259.
     """
     ramp = sinh_ramp() if ramp is None else ramp
     flags = flags or [(0, 0)] * len(inputs)
     total = lead_counts + 512 * len(inputs) + 400
     t_counts = np.arange(total * per_count) / per_count
     time = t_counts * PERIOD
-    columns = {name: np.zeros_like(time) for name in ["ramp", "vin_cmp", "reset_mon", "valid", "underrange", "overrange"]}
+    columns = {name: np.zeros_like(time) for name in ["ramp", "vin_cmp", "reset_mon", "valid", "underrange", "overrange", "done"]}
     for bit in range(8):
         columns[f"code{bit}"] = np.zeros_like(time)
 
@@ -66,6 +67,8 @@ def conversion_record(inputs, codes, flags=None, per_count=2, lead_counts=40, ra
         if index + 1 < len(inputs):
             stored &= local < 512 + 258
         columns["valid"][stored] = 1.0
+        if strobes:
+            columns["done"][(local >= 259) & (local < 260)] = 1.0
         columns["underrange"][stored] = float(under)
         columns["overrange"][stored] = float(over)
         for bit in range(8):
