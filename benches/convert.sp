@@ -12,7 +12,11 @@ convert: whole converter at both range ends and mid-scale
 vdd vdd 0 pwl(0 0 10u {vdd})
 vvref vref 0 {vref}
 iref vdd iref 100n
-vclk clk_in 0 pulse(0 {vdd} 0 1n 1n 121.0703125n 244.140625n)
+* the clock is a smooth 4.096 MHz square with real edges (10 to 90 % in
+* 1.4 ns, mid-rise 0.45 ns after each period starts, 50 % duty): a pulse
+* source's corners are breakpoints, each restarting the time step from its
+* smallest, and held about three quarters of all time points
+bclk clk_in 0 v = {vdd} / 2 * (1 + tanh(60 * sin(2 * pi * 4.096e6 * time - 0.0115)))
 vrst rst_in 0 pwl(0 0 1u {vdd} 80.0000u {vdd} 80.0010u 0)
 vsig sig 0 pwl(0 0.3 227.8223u 0.3 227.9223u 0.4 352.8223u 0.4 352.9223u 0.5)
 rsig sig vin_cmp 1k

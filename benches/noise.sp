@@ -142,14 +142,14 @@ let n = onoise_total * 1e6
 set ramp_uv = $&n
 
 * vmid, sampled onto the integrator when reset opens: the pairs see live vmid
-* 67.4 us later at the centre count, so the variance is that of the held value
+* 66.4 us later at the centre count, so the variance is that of the held value
 * less the live one, the spectrum weighted by 4 sin^2(pi f 67.4 us)
 noise v(vmid) vvin dec 20 100 10meg 1
 setplot previous
 let nn = length(frequency)
 let fm = (frequency[1,nn-1] + frequency[0,nn-2]) / 2
 let band = (onoise_spectrum[0,nn-2]^2 + onoise_spectrum[1,nn-1]^2) / 2 * (frequency[1,nn-1] - frequency[0,nn-2])
-let held = 4 * sin(pi * fm * 67.4e-6)^2
+let held = 4 * sin(pi * fm * 66.4e-6)^2
 let n = sqrt(mean(band * held) * length(band)) * $gain_centre * 1e6
 set vmid_uv = $&n
 

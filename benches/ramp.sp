@@ -18,10 +18,10 @@ vdd vdd 0 pwl(0 0 5u {vdd})
 vvref vref 0 {vref}
 iref vdd iref 100n
 
-* reset 0-107, predischarge 108-245, pre-roll and ramp 246-511; the hold
+* reset 0-111, predischarge 112-245, pre-roll and ramp 246-511; the hold
 * tracks in 0-245
-vreset_in reset_in 0 pulse({vdd} 0 0 1n 1n 26.3671875u 125u)
-vsink_in sink_in 0 pulse({vdd} 0 26.3671875u 1n 1n 33.69140625u 125u)
+vreset_in reset_in 0 pulse({vdd} 0 0 1n 1n 27.34375u 125u)
+vsink_in sink_in 0 pulse({vdd} 0 27.34375u 1n 1n 32.71484375u 125u)
 vsrc_in src_in 0 pulse({vdd} 0 60.05859375u 1n 1n 64.94140625u 125u)
 vtrack_in track_in 0 pulse({vdd} 0 0 1n 1n 60.05859375u 125u)
 xbuf_reset reset reset_in vdd 0 sg13g2_inv_1

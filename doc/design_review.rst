@@ -24,10 +24,11 @@ First review
        upward at count 0, so the first steps are negative (one missing code,
        least step to law below zero, low-end ratio 2.75).
      - blocking
-     - A 10-count pre-roll (counts 502 to 511) with predischarge from 364 to
-       501 and reset from 256 to 363, so v_lin still crosses V_MID at count
-       128. The first transistor ramp showed a much longer lag than the
-       filter's, from the sinh cell's e^-x servo; see the failure log.
+     - A 10-count pre-roll (counts 502 to 511) with predischarge from 368 to
+       501 and reset from 256 to 367, so v_lin crosses V_MID at count 124 and
+       the ramp, about four counts behind it, is centred near count 128. The
+       first transistor ramp showed a much longer lag than the filter's, from
+       the sinh cell's e^-x servo; see the failure log.
      - ``ramp`` bench at every corner (missing_codes, min_step_to_law,
        worst_step_count); ``tests/test_ramp.py`` V-turn case through a
        two-count lag, which must report one missing code.
@@ -40,7 +41,7 @@ First review
        kept in the corners document.
      - ``convert`` bench at every corner with 0.30 and 0.50 V; ``centre``
        bench records the reach at counts 0 and 255 over 30 samples. The
-       crossing runs are not done yet.
+       crossing runs are kept in the corners document.
    * - R3
      - Out-of-range inputs, late edges and reset give wrong or wrapped codes.
      - serious
@@ -56,7 +57,7 @@ First review
      - The noise bench misses V_MID's sampled noise, kT/C_INT and the
        integrator's accumulated current noise.
      - serious
-     - 5 pF of cap_cmim on V_MID; the noise bench adds each sampled term,
+     - 5 pF of cap_cmim on V_MID, later 10 pF; the noise bench adds each sampled term,
        referred by the corner's measured centre gain, and prints each share.
      - ``noise`` bench at every corner (ramp_uv, comparator_uv, vmid_uv,
        ktc_uv, integrator_uv, total_uv).
@@ -126,6 +127,97 @@ Second review
        opposite sides of its level.
      - The model bench, not built yet.
 
+Third review
+------------
+
+The first whole-converter build was read again with a revised plan that adds
+the input hold and draws the sinh cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - With no hold each code has its own sampling instant: an ideal sinh
+       quantiser fed a live sine at -1 dBFS gives 19.8 dB at 1 kHz and
+       7.4 dB near 4 kHz, against 45 dB with the input held.
+     - blocking
+     - A sixth block, the input hold: an NMOS switch with a half-size dummy
+       and 34 pF of cap_cmim, tracking in counts 256 to 501 and holding from 502 to 255 on
+       a track line from the logic through kit inverters.
+     - ``hold`` bench at every corner; ``convert_tt``, ``convert`` and
+       ``centre`` with the hold in the path. The model's SNDR with a moving
+       input is not built yet.
+   * - V2
+     - The comparator's kick on the floating hold capacitor, about 11 mV at
+       0.40 V with the pair's wells at its tail, breaks centre_offset.
+     - blocking
+     - A shorter input pair (40/0.5 um, half the gate-to-well charge of
+       40/1) with drain cascodes, and C_H raised to 34 pF (four 75 by 75 um
+       MIMs); rows of the project's own on the kick at
+       0.40 V (within 2 mV), the pedestal, its span over the range, the droop
+       with 100 mV across the open switch, and the settling.
+     - ``hold`` bench at every corner (hold_kick, hold_pedestal,
+       hold_pedestal_span, hold_droop, hold_settling); ``centre`` bench
+       (centre_offset over 30 samples, the hold in the path).
+   * - V3
+     - CI timed out on a clean clone: convert_tt had not finished after 25
+       minutes, convert took 7.5 minutes a corner.
+     - serious
+     - ``.option xtrtol=7`` in the whole-converter decks, and a clock drawn
+       as a smooth tanh of a sine with edges of about 1.4 ns instead of a pulse whose
+       corners are breakpoints. The codes were compared before and after.
+     - CI on a clean clone; each bench's run time in the README; the failure
+       log holds the comparisons.
+   * - V4
+     - The loop bench altered tail devices by name, which extraction
+       renumbers.
+     - serious
+     - Each tail gate is a pair of ports that the top netlist joins; the
+       loop bench opens each loop there with a 1 GH inductor, closed at DC and
+       open above a few hertz.
+     - ``loop`` bench at every corner on the extracted cell (loop_margin).
+   * - V5
+     - The integrator's noise counted shot noise only.
+     - serious
+     - .noise of the source current, thermal and flicker, integrated through
+       sin²(πfT)/(πf)² with T = 65 us.
+     - ``noise`` bench at every corner (integrator_uv).
+   * - V6
+     - kT/C_H would be scaled by the centre gain.
+     - minor
+     - kT/C_H is added unscaled.
+     - ``noise`` bench (hold_ktc_uv).
+   * - V7
+     - The done strobe had no way out of the logic.
+     - minor
+     - done is a port of the top netlist and a bit of d_cosim's output
+       vector.
+     - ``convert`` bench (done_strobe: every code load must raise done for
+       one count). The logic bench and the Icarus reset test are not built
+       yet.
+   * - V8
+     - No row read the comparator bench, so the sign-off never ran it.
+     - minor
+     - Rows of the project's own on the delay on the centre slope (within
+       ±0.15 us, two-sided) and on the tail's headroom (at least 100 mV).
+     - ``comparator`` bench at every corner (comparator_delay,
+       comparator_headroom).
+   * - V9
+     - The top of the range had 5 mV to spare at ff, 70 C, 1.08 V with
+       passives wcs.
+     - serious
+     - The crossings run each block's shortest bench and the centre bench's
+       reach over 30 samples. The first crossing run missed reach_high there
+       (90.0 mV at 3 sigma); R_L went from 100 to 110 kOhm and the ramp was
+       recentred on count 128.
+     - ``make crossings``, kept in the corners document.
+
 Changes to the plan
 -------------------
 
@@ -157,3 +249,40 @@ plan would fail. Each change was checked by the benches named.
      - Separate bias legs for source and sink gave a 3.6% source-to-sink
        error (sigma) and too little reach above the reference.
      - ``centre`` bench (reach_low, reach_high, 30 samples).
+   * - The input hold is 34 pF of cap_cmim behind an NMOS switch with a
+       half-size dummy, driven by track through kit inverters.
+     - 2 pF gave a kick near 11 mV; the larger capacitor divides the kick
+       and the pair's gate current droop.
+     - ``hold`` bench at every corner.
+   * - The comparator's input pair is 40/0.5 um with drain cascodes; its
+       wells stay at its tail.
+     - The pair's gate-to-well charge kicked the held input, and 40/1 left
+       too little tail headroom at ss_cold with 0.52 V in; the cascodes keep
+       the pair's drain capacitance off the first stage's outputs.
+     - ``hold`` and ``comparator`` benches at every corner.
+   * - The tail headroom is measured at 0.52 V, above the range's top, and
+       the comparator's delay row is two-sided.
+     - At ff_hot the comparator trips slightly ahead of the ramp's crossing,
+       so a one-sided row passed a negative delay of any size.
+     - ``comparator`` bench (comparator_delay, comparator_headroom).
+   * - Each sinh tail gate is a pair of ports joined in the top netlist.
+     - The loop bench must open the loops on the extracted cell.
+     - ``loop`` bench at every corner.
+   * - The layout rules' port-label check reads the cell's netlist for its
+       port names.
+     - A port list written twice could drift from the netlist.
+     - ``tests/test_rules.py``; sinh_cell sign-off.
+   * - The whole-converter decks use a smooth clock and ``xtrtol=7``.
+     - The pulse's corners were breakpoints held for about three quarters
+       of the time points.
+     - ``convert`` and ``convert_tt``; failure log.
+   * - R_L is 110 kOhm (rppd 1 by 428 um) and predischarge starts at count
+       368, 134 counts before the ramp.
+     - The first crossing run left reach_high at 90 mV at 3 sigma at ff,
+       70 C, 1.08 V with passives wcs, and the ramp's centre sat about four
+       counts late.
+     - ``centre`` bench at the sign-off corners and the crossings.
+   * - V_MID carries about 10 pF of cap_cmim, two 58 um squares.
+     - With R_L at 110 kOhm one square left the noise row 4.6 uV inside its
+       limit at ss_cold.
+     - ``noise`` bench at every corner.

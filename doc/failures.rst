@@ -174,3 +174,77 @@ Layout rule misses in the first drawing
    (Pin.e). Pads now match the bus width, lone pads use the larger stack,
    the strip shares the plate's edge, and pin boxes are 0.2 um (``signoff
    run`` of the sinh cell, drc).
+
+Whole converter slow again with the hold and the drawn cell
+   With the input hold in the path and the extracted sinh cell (100
+   per-finger devices against about 30 in the schematic), the
+   three-conversion deck took 272 s at tt, against 148 s with the schematic
+   cell. Three quarters of the time points sat at the corners of the clock's
+   pulse source: each corner is a breakpoint, and the step restarts from its
+   smallest there. The clock is now a smooth square, half the supply times
+   one plus tanh of 60 times a sine at 4.096 MHz, with 1.4 ns edges from 10 to
+   90% and a 50% duty. The deck took 151 s and latched the same codes, 28,
+   132 and 236 (``signoff sim`` of ``convert`` at tt, extracted cell). The
+   trapezoidal method with the same clock took a third of the time, but a
+   three-conversion run latched 27, 132 and 236 with a code error of 3, so
+   gear stays (``convert`` deck run by hand at tt).
+
+Kick on the hold capacitor
+   The first comparator, with its input pair's wells at the common source,
+   kicked 9.3 mV into a 2 pF hold capacitor at 0.40 V (``hold`` bench, tt).
+   Wells at VDD brought it to 2.9 mV, but the tail then kept only 49 mV of
+   headroom at ss_cold. The pair is now 40/0.5 um in eight fingers, wells at
+   the common source, with PMOS drain cascodes (gates at VSS) between the
+   pair and its loads, and the hold capacitor is 34 pF of four 75 um
+   cap_cmim squares. The kick is 0.34 mV at 0.40 V at tt,
+   ss_cold and ff_hot, and at most 0.58 mV at 0.50 V (``hold`` bench, each
+   corner, extracted cell).
+
+Droop from the pair's gate current
+   Gate tunnelling into the 40/0.5 um pair draws 40 to 60 pA from the held
+   node, which drooped 0.56 mV over a held ramp at ff_hot on the first, smaller
+   hold capacitor (``hold`` bench, ff_hot). 34 pF holds it to 0.085 mV or
+   less. The first droop figure was read with the comparator already past its
+   trip, where its input current differs; droop is now read with 100 mV
+   across the open switch and the comparator below its trip.
+
+Tail headroom at the low end of the ramp
+   The comparator's tail kept 75 mV at 0.55 V of common mode at ss_cold.
+   The headroom row is read at 0.52 V, where the ramp still lies inside the
+   input range's reach, and the tail keeps 110 mV there at ss_cold and at
+   ss, 0 C, 1.08 V (``comparator`` bench; crossing run of the same bench).
+
+Negative comparator delay at ff_hot
+   With short load units the first stage's loads sat in triode at ff_hot, the
+   systematic offset moved, and the comparator tripped 0.151 us before the
+   ramp crossed the input (``comparator`` bench, ff_hot). Load units of
+   2/3 um keep saturation; the delay row is now two-sided, within 0.15 us.
+
+Delay from a larger pair
+   An 80/0.5 um pair without drain cascodes lowered the kick but grew the
+   delay past the limit, from its gate capacitance on the first stage's
+   output. A 2 fF wire load on the second stage added 22 ns. A 14-unit tail
+   and a minimum inverter after the second stage brought the delay on the
+   centre slope to 0.066 to 0.129 us over the corners (``comparator`` bench).
+
+Top of the range short at the hot, low-supply crossing
+   At ff, 70 C, 1.08 V with passives at their worst case the ramp reached
+   only 0.504 V with no mismatch, and over 30 samples reach_high was 96.1 to
+   114.3 mV, 90.0 mV at 3 sigma against 100 mV (first ``make crossings``
+   run). The sinh cell's current is least there against the load's
+   worst-case resistance, and the ramp's centre sat about four counts late,
+   near count 132, which took four counts from the top half. R_L is now
+   110 kOhm and predischarge starts at count 368, so the ramp is centred near
+   count 128. The second run gave reach_high 105.8 mV at 3 sigma there, with
+   every other row met at both crossings (corners document).
+
+Noise margin thinned by the longer load
+   R_L of 110 kOhm raises the ramp's gain from v_lin by a tenth, and with it
+   every term referred through the centre gain: the noise row read 145.4 uV
+   of 150 uV at ss_cold, against 137.1 uV at tt (``noise`` bench at every
+   corner). A second 58 um cap_cmim on V_MID, about 10 pF in all, brought
+   V_MID's share from 87.9 to 78.1 uV and the total to 139.2 uV at ss_cold
+   (``noise`` bench at ss_cold and tt). The share falls by less than the
+   square root of two, since the mirror's flicker noise, not kT/C, carries
+   part of it. The V_MID window is now 66.4 us, the time from the end of reset
+   at count 368 to the centre count.

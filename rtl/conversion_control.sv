@@ -14,8 +14,11 @@ module conversion_control (
 );
 
   // phase plan
+  // the predischarge lasts 134 counts and the rise 10 + 124, so v_lin crosses
+  // V_MID at count 124 and the ramp, some four counts behind through the load
+  // filter and the sinh cell, is centred near count 128
   localparam logic [8:0] RESET_FIRST        = 9'd256;
-  localparam logic [8:0] PREDISCHARGE_FIRST = 9'd364;
+  localparam logic [8:0] PREDISCHARGE_FIRST = 9'd368;
   localparam logic [8:0] PREROLL_FIRST      = 9'd502;
   localparam logic [8:0] HOLD_FIRST         = PREROLL_FIRST;
 

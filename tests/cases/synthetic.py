@@ -62,7 +62,7 @@ def conversion_record(inputs, codes, flags=None, per_count=2, lead_counts=40, ra
         top = (local >= COUNTS - 1) & (local < 300)
         columns["ramp"][top] = ramp[-1]
         columns["vin_cmp"][(local >= -200) & (local < 312)] = vin
-        columns["reset_mon"][(local >= 256) & (local < 364)] = 1.0
+        columns["reset_mon"][(local >= 256) & (local < 368)] = 1.0
         stored = local >= 258
         if index + 1 < len(inputs):
             stored &= local < 512 + 258

@@ -1,0 +1,296 @@
+Corners and crossings
+=====================
+
+The sign-off runs every bench at three corners: tt (27 C, 1.2 V), ss_cold
+(ss, 0 C, 1.08 V) and ff_hot (ff, 70 C, 1.32 V), with typical passives. The
+specification's ranges also allow the passives to move against the
+transistors. ``make crossings`` runs two such corners outside CI:
+
+* ss_cold_bcs: ss transistors, 0 C, 1.08 V, resistors, capacitors and HBTs
+  at their best case;
+* ff_hot_low_wcs: ff transistors, 70 C, 1.08 V, passives at their worst
+  case.
+
+At each it runs the shortest bench of every block (ramp, loop, noise,
+comparator, hold) with no mismatch, then the centre bench over 30 mismatch
+samples, and judges them against the same rows as the sign-off. The sinh
+cell is the extracted one in every run below. Both runs are kept, the miss
+of the first among them.
+
+First run: reach_high missed
+----------------------------
+
+Design as of the first drawn cell: R_L 100 kOhm, predischarge from count 364,
+so the ramp's fitted law centred near count 132. ``make crossings``,
+6 min 40 s on this machine. Where the run's record kept only the worst of the
+two corners, the other is given as a bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - row
+     - ss_cold_bcs
+     - ff_hot_low_wcs
+     - status
+   * - ramp span (ramp bench)
+     - 0.169 to 0.602 V
+     - 0.279 to 0.504 V
+     - recorded
+   * - step_ratio (3 to 12)
+     - 5.68 to 8.11
+     - 3.82 to 4.00
+     - met
+   * - step_to_law (at least 0.3)
+     - 0.489
+     - at least 0.489
+     - met
+   * - noise (at most 150 uV)
+     - 125.7 uV
+     - 127.5 uV
+     - met
+   * - loop_margin (at least 45 deg)
+     - 50.18 deg
+     - 71.65 deg
+     - met
+   * - hold_kick at 0.40 V (within 2 mV)
+     - 0.504 mV
+     - 0.216 mV
+     - met
+   * - hold_droop (within 0.12 mV)
+     - -0.024 to -0.0065 mV
+     - -0.0568 to 0.0301 mV
+     - met
+   * - hold_pedestal_span (within 0.12 mV)
+     - -0.0118 mV
+     - -0.0008 mV
+     - met
+   * - hold_settling (within 0.12 mV)
+     - within 0.0141 mV
+     - within 0.0141 mV
+     - met
+   * - comparator_delay (within 0.15 us)
+     - 0.129 us
+     - 0.053 us
+     - met
+   * - comparator_headroom (at least 100 mV)
+     - 110.3 mV
+     - 249.8 mV
+     - met
+   * - centre_offset (within 8 mV at 3 sigma, 30 samples)
+     - -6.93 mV
+     - within 6.93 mV
+     - met
+   * - reach_low (at least 100 mV at 3 sigma)
+     - at least 106.1 mV
+     - 106.1 mV
+     - met
+   * - reach_high (at least 100 mV at 3 sigma)
+     - at least 90.0 mV
+     - **90.0 mV** (samples 96.1 to 114.3 mV, sigma 4.78 mV)
+     - **missed**
+
+At ff_hot_low_wcs the sinh cell's output current is smallest against the
+load's worst-case resistance, so the ramp's swing above V_REF was short; the
+law's centre at count 132.3 took four counts more from the top half.
+
+Mend
+----
+
+* R_L from 100 to 110 kOhm (rppd, 1 by 428 um), which lengthens the ramp
+  by a tenth at every corner;
+* predischarge from count 368 instead of 364, with reset from 256 to 367, so
+  the linear ramp crosses V_MID at count 124 and the ramp, about four counts
+  behind it, is centred near count 128.
+
+Neither narrows the input range or eases a row. The ramp bench after the
+mend, at every sign-off corner and both crossings, kept every ramp row met,
+with the law's centre at counts 126.1 to 131.1.
+
+Second run: every row met
+-------------------------
+
+Design after the mend, with one 5 pF cap_cmim on V_MID. ``make crossings``
+on this machine, 6 min 4 s in all, with the sign-off benches hold and
+comparator running beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - row
+     - ss_cold_bcs
+     - ff_hot_low_wcs
+     - status
+   * - ramp span (ramp bench)
+     - 0.166 to 0.642 V
+     - 0.275 to 0.522 V
+     - recorded
+   * - law centre (counts)
+     - 128.0
+     - 128.6
+     - recorded
+   * - step_ratio (3 to 12)
+     - 5.31 to 8.69
+     - 3.76 to 4.03
+     - met
+   * - missing_codes (0)
+     - 0
+     - 0
+     - met
+   * - step_to_law (at least 0.3)
+     - 0.488
+     - 0.827
+     - met
+   * - noise (at most 150 uV)
+     - 135.95 uV
+     - 136.19 uV
+     - met
+   * - loop_margin (at least 45 deg)
+     - 50.18 deg
+     - 71.65 deg
+     - met
+   * - hold_kick at 0.40 V (within 2 mV)
+     - 0.510 mV
+     - 0.222 mV
+     - met
+   * - kick at 0.30 and 0.50 V (recorded)
+     - 0.298 and 0.721 mV
+     - 0.051 and 0.399 mV
+     - recorded
+   * - hold_pedestal (within 2 mV)
+     - -0.0046 mV
+     - -0.0035 mV
+     - met
+   * - hold_pedestal_span (within 0.12 mV)
+     - -0.0118 mV
+     - -0.0008 mV
+     - met
+   * - hold_droop (within 0.12 mV)
+     - -0.0244 to -0.0067 mV
+     - -0.0594 to 0.0277 mV
+     - met
+   * - hold_settling (within 0.12 mV)
+     - -0.0143 to -0.0017 mV
+     - -0.0028 to -0.0009 mV
+     - met
+   * - comparator_delay (within 0.15 us)
+     - 0.129 us
+     - 0.053 us
+     - met
+   * - comparator_headroom (at least 100 mV)
+     - 110.3 mV
+     - 249.8 mV
+     - met
+   * - centre_offset (within 8 mV at 3 sigma, 30 samples)
+     - -7.28 mV
+     - -3.52 to 1.32 mV over the samples
+     - met
+   * - reach_low (at least 100 mV at 3 sigma)
+     - 215.9 to 248.0 mV over the samples, sigma 7.88 mV
+     - 109.9 mV (samples 114.3 to 135.6 mV, sigma 5.26 mV)
+     - met
+   * - reach_high (at least 100 mV at 3 sigma)
+     - 219.2 to 277.9 mV over the samples, sigma 15.5 mV
+     - 105.8 mV (samples 112.7 to 133.8 mV, sigma 5.53 mV)
+     - met
+
+The margins left are small in two places: centre_offset at ss_cold_bcs
+(0.72 mV inside the limit: a mean near -3.2 mV and a sigma of 1.37 mV
+over the samples) and reach_high at ff_hot_low_wcs (5.8 mV). Both are kept as rows of
+the crossing runs. The noise grew with the larger R_L, from 127.5 to
+136.2 uV at ff_hot_low_wcs, 13.8 uV inside the limit.
+
+The same centre bench at tt, run with the crossings after the mend, gave
+centre_offset -3.95 to 0.61 mV over the samples and reach_low and reach_high
+of at least 153.8 and 158.6 mV.
+
+Third run: with the second V_MID capacitor
+------------------------------------------
+
+The longer load raised the noise at the sign-off corner ss_cold to 145.4 uV
+of 150 uV, so V_MID gained a second 58 um cap_cmim (see the failure log).
+``make crossings`` again, design as committed with this document, 5 min
+40 s in all with nothing beside it. Every row stayed met. The mismatch
+samples differ from the second run's, since the netlist gained a device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - row
+     - ss_cold_bcs
+     - ff_hot_low_wcs
+     - status
+   * - ramp span (ramp bench)
+     - 0.166 to 0.641 V
+     - 0.275 to 0.522 V
+     - recorded
+   * - law centre (counts)
+     - 128.2
+     - 128.6
+     - recorded
+   * - step_ratio (3 to 12)
+     - 5.29 to 8.65
+     - 3.77 to 4.03
+     - met
+   * - missing_codes (0)
+     - 0
+     - 0
+     - met
+   * - step_to_law (at least 0.3)
+     - 0.488
+     - 0.831
+     - met
+   * - noise (at most 150 uV)
+     - 130.99 uV (V_MID 67.3 uV)
+     - 133.02 uV (V_MID 69.2 uV)
+     - met
+   * - loop_margin (at least 45 deg)
+     - 50.22 deg
+     - 71.69 deg
+     - met
+   * - hold_kick at 0.40 V (within 2 mV)
+     - 0.511 mV
+     - 0.222 mV
+     - met
+   * - kick at 0.30 and 0.50 V (recorded)
+     - 0.299 and 0.721 mV
+     - 0.052 and 0.400 mV
+     - recorded
+   * - hold_pedestal (within 2 mV)
+     - -0.0046 mV
+     - -0.0036 mV
+     - met
+   * - hold_pedestal_span (within 0.12 mV)
+     - -0.0117 mV
+     - -0.0008 mV
+     - met
+   * - hold_droop (within 0.12 mV)
+     - -0.0241 to -0.0064 mV
+     - -0.0596 to 0.0275 mV
+     - met
+   * - hold_settling (within 0.12 mV)
+     - -0.0141 to -0.0016 mV
+     - -0.0028 to -0.0009 mV
+     - met
+   * - comparator_delay (within 0.15 us)
+     - 0.129 us
+     - 0.053 us
+     - met
+   * - comparator_headroom (at least 100 mV)
+     - 110.3 mV
+     - 249.8 mV
+     - met
+   * - centre_offset (within 8 mV at 3 sigma, 30 samples)
+     - -7.26 mV
+     - -2.36 to 1.99 mV over the samples
+     - met
+   * - reach_low (at least 100 mV at 3 sigma)
+     - 224.6 to 249.7 mV over the samples, sigma 7.06 mV
+     - 112.3 mV (samples 118.3 to 136.8 mV, sigma 4.76 mV)
+     - met
+   * - reach_high (at least 100 mV at 3 sigma)
+     - 213.1 to 263.3 mV over the samples, sigma 14.2 mV
+     - 107.2 mV (samples 113.8 to 129.5 mV, sigma 4.81 mV)
+     - met
