@@ -143,7 +143,7 @@ set ramp_uv = $&n
 
 * vmid, sampled onto the integrator when reset opens: the pairs see live vmid
 * 66.4 us later at the centre count, so the variance is that of the held value
-* less the live one, the spectrum weighted by 4 sin^2(pi f 67.4 us)
+* less the live one, the spectrum weighted by 4 sin^2(pi f 66.4 us)
 noise v(vmid) vvin dec 20 100 10meg 1
 setplot previous
 let nn = length(frequency)
