@@ -149,36 +149,30 @@ def test_metal1_wide_space(tmp_path, width, space, run, violations):
 LOWER_METALS = [("m2", METAL2), ("m3", METAL3), ("m4", METAL4), ("m5", METAL5)]
 
 
-@pytest.mark.parametrize("name, layer", LOWER_METALS)
-@pytest.mark.parametrize("width, space, run, violations", [
-    (0.40, 0.23, 5, 1),
-    (0.40, 0.25, 5, 0),
-    (0.39, 0.23, 5, 0),
-    (0.40, 0.23, 0.9, 0),
-])
-def test_lower_metal_wide_space(tmp_path, name, layer, width, space, run, violations):
-    figures = measured(tmp_path, NPLUS_BESIDE_TIE + beside(layer, width, space, run, 0.2, 5) + METAL_PAD)
-    assert figures[f"{name}_e_violations"] == violations
-    assert figures[f"{name}_f_violations"] == 0
-    assert figures["wide_metal_violations"] == violations
-    if width > 0.39 and run > 1:
-        assert figures[f"{name}_e_space_um"] == pytest.approx(space, abs=0.0005)
+# the kit's rules for Metal2 to Metal5: 0.24 um beside lines wider than 0.39 um
+# over a run above 1 um (e), 0.6 um where width and run pass 10 um (f)
+LOWER_RULES = {"e": (0.39, 1), "f": (10, 10)}
 
 
 @pytest.mark.parametrize("name, layer", LOWER_METALS)
-@pytest.mark.parametrize("width, space, run, violations", [
-    (10.5, 0.50, 12, 1),
-    (10.5, 0.65, 12, 0),
-    (10.0, 0.50, 12, 0),
-    (10.5, 0.50, 9.5, 0),
+@pytest.mark.parametrize("rule, other, neighbour, length, width, space, run, violations", [
+    ("e", "f", 0.2, 5, 0.40, 0.23, 5, 1),
+    ("e", "f", 0.2, 5, 0.40, 0.25, 5, 0),
+    ("e", "f", 0.2, 5, 0.39, 0.23, 5, 0),
+    ("e", "f", 0.2, 5, 0.40, 0.23, 0.9, 0),
+    ("f", "e", 0.5, 20, 10.5, 0.50, 12, 1),
+    ("f", "e", 0.5, 20, 10.5, 0.65, 12, 0),
+    ("f", "e", 0.5, 20, 10.0, 0.50, 12, 0),
+    ("f", "e", 0.5, 20, 10.5, 0.50, 9.5, 0),
 ])
-def test_lower_metal_very_wide_space(tmp_path, name, layer, width, space, run, violations):
-    figures = measured(tmp_path, NPLUS_BESIDE_TIE + beside(layer, width, space, run, 0.5, 20) + METAL_PAD)
-    assert figures[f"{name}_f_violations"] == violations
-    assert figures[f"{name}_e_violations"] == 0
+def test_lower_metal_wide_space(tmp_path, name, layer, rule, other, neighbour, length, width, space, run, violations):
+    figures = measured(tmp_path, NPLUS_BESIDE_TIE + beside(layer, width, space, run, neighbour, length) + METAL_PAD)
+    assert figures[f"{name}_{rule}_violations"] == violations
+    assert figures[f"{name}_{other}_violations"] == 0
     assert figures["wide_metal_violations"] == violations
-    if width > 10 and run > 10:
-        assert figures[f"{name}_f_space_um"] == pytest.approx(space, abs=0.0005)
+    least_width, least_run = LOWER_RULES[rule]
+    if width > least_width and run > least_run:
+        assert figures[f"{name}_{rule}_space_um"] == pytest.approx(space, abs=0.0005)
 
 
 @pytest.mark.parametrize("width, space, run, violations", [
