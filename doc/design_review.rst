@@ -131,7 +131,11 @@ Third review
 ------------
 
 The first whole-converter build was read again with a revised plan that adds
-the input hold and draws the sinh cell.
+the input hold and draws the sinh cell. The figures of each failing case come
+from the review's own runs on the first build (an ideal sinh quantiser for
+V1, the first comparator against the tt ramp on 2 pF held by an ideal switch
+for V2, a clean-clone CI run for V3, the ramp bench at the hot, low-supply
+crossing for V9).
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +175,9 @@ the input hold and draws the sinh cell.
      - serious
      - ``.option xtrtol=7`` in the whole-converter decks, and a clock drawn
        as a smooth tanh of a sine with edges of about 1.4 ns instead of a pulse whose
-       corners are breakpoints. The codes were compared before and after.
+       corners are breakpoints. The codes were compared before and after. In
+       the clean-clone CI run of commit e7f7fff convert_tt took 405 s and
+       convert 167 s a corner at most.
      - CI on a clean clone; each bench's run time in the README; the failure
        log holds the comparisons.
    * - V4
@@ -251,8 +257,8 @@ plan would fail. Each change was checked by the benches named.
      - ``centre`` bench (reach_low, reach_high, 30 samples).
    * - The input hold is 34 pF of cap_cmim behind an NMOS switch with a
        half-size dummy, driven by track through kit inverters.
-     - 2 pF gave a kick near 11 mV; the larger capacitor divides the kick
-       and the pair's gate current droop.
+     - 2 pF gave a kick near 11 mV in the review's run (V2); the larger
+       capacitor divides the kick and the pair's gate current droop.
      - ``hold`` bench at every corner.
    * - The comparator's input pair is 40/0.5 um with drain cascodes; its
        wells stay at its tail.
@@ -281,8 +287,10 @@ plan would fail. Each change was checked by the benches named.
      - The first crossing run left reach_high at 90 mV at 3 sigma at ff,
        70 C, 1.08 V with passives wcs, and the ramp's centre sat about four
        counts late.
-     - ``centre`` bench at the sign-off corners and the crossings.
+     - ``centre`` bench at tt in the sign-off and at both crossings
+       (``make crossings``, kept in the corners document).
    * - V_MID carries about 10 pF of cap_cmim, two 58 um squares.
      - With R_L at 110 kOhm one square left the noise row 4.6 uV inside its
-       limit at ss_cold.
+       limit at ss_cold (``noise`` bench at every corner, before the second
+       square; the failure log).
      - ``noise`` bench at every corner.

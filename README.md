@@ -104,8 +104,8 @@ set; every bench took less than half of it. The whole of `.ci/run` took
 Outside CI, `make crossings` runs each block's shortest bench and the centre
 bench at ss, 0 C, 1.08 V with passives best case and at ff, 70 C, 1.08 V
 with passives worst case. Every row is met there; the runs, a miss of the
-first among them and its mend are kept in the corners document
-(`doc/corners.rst`).
+first among them and its mend are kept in the corners document, "Corners
+and crossings".
 
 ## Use
 
