@@ -42,7 +42,9 @@ module conversion_control (
   logic       below_window;
   logic [7:0] trip_code;
   logic       capture;
+  logic       capture_clk;
   logic       load;
+  logic       load_clk;
 
   // reset synchroniser
   always_ff @(posedge clk or posedge rst) begin
@@ -94,12 +96,18 @@ module conversion_control (
   assign in_window    = count > WINDOW_FIRST && count <= WINDOW_LAST;
   assign capture      = window_start || (in_window && !found && compare_rise);
 
-  always_ff @(posedge clk or negedge reset_n) begin
+  clock_gate capture_gate (
+    .clk       (clk),
+    .enable    (capture),
+    .gated_clk (capture_clk)
+  );
+
+  always_ff @(posedge capture_clk or negedge reset_n) begin
     if (!reset_n) begin
       found        <= 1'b0;
       below_window <= 1'b0;
       trip_code    <= 8'd0;
-    end else if (capture) begin
+    end else begin
       found        <= window_start ? compare_sync : 1'b1;
       below_window <= window_start && compare_sync && compare_last;
       trip_code    <= window_start ? 8'd0 : 8'(count - WINDOW_FIRST);
@@ -116,14 +124,20 @@ module conversion_control (
 
   assign load = armed && count == LOAD_COUNT;
 
-  // result register
-  always_ff @(posedge clk or negedge reset_n) begin
+  // result register, clocked only at the load
+  clock_gate load_gate (
+    .clk       (clk),
+    .enable    (load),
+    .gated_clk (load_clk)
+  );
+
+  always_ff @(posedge load_clk or negedge reset_n) begin
     if (!reset_n) begin
       code       <= 8'd0;
       valid      <= 1'b0;
       underrange <= 1'b0;
       overrange  <= 1'b0;
-    end else if (load) begin
+    end else begin
       code       <= found ? trip_code : 8'd255;
       valid      <= 1'b1;
       underrange <= below_window;
@@ -138,5 +152,31 @@ module conversion_control (
     else
       done <= load;
   end
+
+endmodule
+
+// latch-based clock gate: the enable is taken while the clock is low, so the
+// gated clock carries whole high phases only
+module clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 cell (
+    .CLK  (clk),
+    .GATE (enable),
+    .GCLK (gated_clk)
+  );
+`else
+  logic enable_latched;
+
+  always_latch
+    if (!clk)
+      enable_latched = enable;
+
+  assign gated_clk = clk && enable_latched;
+`endif
 
 endmodule
