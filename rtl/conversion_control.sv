@@ -26,11 +26,22 @@ module conversion_control (
   localparam logic [8:0] WINDOW_FIRST = 9'd2;
   localparam logic [8:0] WINDOW_LAST  = 9'd257;
   localparam logic [8:0] LOAD_COUNT   = 9'd258;
+  localparam logic [8:0] SYNC_FIRST   = 9'd509;
 
   logic       reset_hold;
   logic       reset_n;
   logic [8:0] count;
   logic [8:0] count_next;
+  logic       src_next;
+  logic       reset_next;
+  logic       sink_next;
+  logic       track_next;
+  logic       phase_change;
+  logic       phase_clk;
+  logic       sync_enable;
+  logic       sync_clk;
+  logic       flag_enable;
+  logic       flag_clk;
   logic       compare_meta;
   logic       compare_sync;
   logic       compare_last;
@@ -57,27 +68,54 @@ module conversion_control (
     end
   end
 
-  // counter and phase decode
+  // counter
   assign count_next = count + 9'd1;
 
   always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n)
+      count <= RESET_FIRST;
+    else
+      count <= count_next;
+  end
+
+  // phase decode, clocked only when a line changes
+  assign src_next     = count_next < RESET_FIRST || count_next >= PREROLL_FIRST;
+  assign reset_next   = count_next >= RESET_FIRST && count_next < PREDISCHARGE_FIRST;
+  assign sink_next    = count_next >= PREDISCHARGE_FIRST && count_next < PREROLL_FIRST;
+  assign track_next   = count_next >= RESET_FIRST && count_next < HOLD_FIRST;
+  assign phase_change = {src_next, reset_next, sink_next, track_next} != {src_on, reset, sink_on, track};
+
+  clock_gate phase_gate (
+    .clk       (clk),
+    .enable    (phase_change),
+    .gated_clk (phase_clk)
+  );
+
+  always_ff @(posedge phase_clk or negedge reset_n) begin
     if (!reset_n) begin
-      count   <= RESET_FIRST;
       src_on  <= 1'b0;
       reset   <= 1'b1;
       sink_on <= 1'b0;
       track   <= 1'b0;
     end else begin
-      count   <= count_next;
-      src_on  <= count_next < RESET_FIRST || count_next >= PREROLL_FIRST;
-      reset   <= count_next >= RESET_FIRST && count_next < PREDISCHARGE_FIRST;
-      sink_on <= count_next >= PREDISCHARGE_FIRST && count_next < PREROLL_FIRST;
-      track   <= count_next >= RESET_FIRST && count_next < HOLD_FIRST;
+      src_on  <= src_next;
+      reset   <= reset_next;
+      sink_on <= sink_next;
+      track   <= track_next;
     end
   end
 
-  // comparator synchroniser
-  always_ff @(posedge clk or negedge reset_n) begin
+  // comparator synchroniser, clocked from count 509 to the window's end
+  // so that it holds fresh samples from count 0 on
+  assign sync_enable = count >= SYNC_FIRST || count <= WINDOW_LAST;
+
+  clock_gate sync_gate (
+    .clk       (clk),
+    .enable    (sync_enable),
+    .gated_clk (sync_clk)
+  );
+
+  always_ff @(posedge sync_clk or negedge reset_n) begin
     if (!reset_n) begin
       compare_meta <= 1'b0;
       compare_sync <= 1'b0;
@@ -115,11 +153,19 @@ module conversion_control (
   end
 
   // a code is stored only after a whole ramp has been seen since reset
-  always_ff @(posedge clk or negedge reset_n) begin
+  assign flag_enable = load || done || (window_start && !armed);
+
+  clock_gate flag_gate (
+    .clk       (clk),
+    .enable    (flag_enable),
+    .gated_clk (flag_clk)
+  );
+
+  always_ff @(posedge flag_clk or negedge reset_n) begin
     if (!reset_n)
       armed <= 1'b0;
-    else if (window_start)
-      armed <= 1'b1;
+    else
+      armed <= armed || window_start;
   end
 
   assign load = armed && count == LOAD_COUNT;
@@ -146,7 +192,7 @@ module conversion_control (
   end
 
   // one-count strobe with each new code
-  always_ff @(posedge clk or negedge reset_n) begin
+  always_ff @(posedge flag_clk or negedge reset_n) begin
     if (!reset_n)
       done <= 1'b0;
     else
