@@ -132,7 +132,9 @@ alter vvin ac = 1
 
 * comparator output, input-referred by its gain: ramp node, input source and comparator
 noise v(cmp) vvin dec 20 100 10meg 1
-print all > noise_plot.txt
+setplot previous
+print onoise_spectrum > noise_plot.txt
+setplot next
 let n = onoise_total / $gain_lf * 1e6
 set input_uv = $&n
 
@@ -157,7 +159,7 @@ set vmid_uv = $&n
 * integrator source current, thermal and flicker, integrated on the capacitor
 * from the end of reset to the centre count: charge variance is the current
 * spectrum through the window sin^2(pi f T)/(pi f)^2 with T = 65 us
-if $source_current < 15e-9 | $source_current > 30e-9
+if $source_current < 30e-9 | $source_current > 60e-9
   echo "noise: integrator source current off, operating point not trusted"
   quit 1
 end

@@ -42,10 +42,13 @@ xpmid_b pmid_m pref VDD VDD sg13_lv_pmos w=45u l=20u ng=45 as=4.4p ad=4.4p ps=95
 xnmid vmid vmid nmid_low VSS sg13_lv_nmos w=165u l=2u ng=33 as=16p ad=16p ps=200u pd=200u
 xnmid_low nmid_low nmid_low VSS VSS sg13_lv_nmos w=2u l=10u ng=2 as=0.58p ad=0.58p ps=4.6u pd=4.6u
 * vmid is sampled onto the integrator capacitor, so its noise must be filtered hard
-* two of them (about 10 pF): one left 145 uV of the 150 uV noise limit at ss_cold
-* once R_L grew to 110k; the mirror's own flicker keeps the gain short of sqrt(2)
+* four of them (about 20 pF): with two, the noise left too little room for the
+* SNDR limit at ss_cold; the mirror's own flicker keeps each doubling's gain
+* short of sqrt(2)
 xcmid1 vmid VSS cap_cmim w=58u l=58u
 xcmid2 vmid VSS cap_cmim w=58u l=58u
+xcmid3 vmid VSS cap_cmim w=58u l=58u
+xcmid4 vmid VSS cap_cmim w=58u l=58u
 cw_vmid vmid VSS 10f
 
 .ends bias
