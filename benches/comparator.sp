@@ -45,6 +45,8 @@ foreach case centre end centre_low end_low centre_high end_high
   end
   let delay = (tcmp - tcross)*1e6
   echo "delay_{$case}_us = $&delay"
+  echo "level_{$case}_v = $&level_now"
+  echo "slope_{$case}_v_per_s = $&slope_now"
   let supply = -vdd#branch
   let before = -1
   let after = -1

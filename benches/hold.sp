@@ -88,6 +88,7 @@ foreach case low centre high
   echo "pedestal_{$case}_mv = $&pedestal"
   echo "kick_{$case}_mv = $&kick"
   echo "held_error_{$case}_mv = $&error"
+  echo "input_{$case}_v = $&input_now"
 
   if index = 0
     set pedestal_low = $&pedestal
@@ -135,7 +136,12 @@ foreach case up down
   meas tran held_open find v(held) at=185.15u
   meas tran held_end find v(held) at=249.9u
   let droop = 1000*(held_end - held_open)
+  let across = 1000*(0.4 - input_now)
   echo "droop_mv = $&droop"
+  echo "droop_{$case}_mv = $&droop"
+  echo "droop_{$case}_across_mv = $&across"
+  let window = 249.9 - 185.15
+  echo "droop_window_us = $&window"
   let index = index + 1
 end
 .endc

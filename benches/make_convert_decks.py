@@ -7,6 +7,7 @@ RELEASE = 80e-6
 FIRST_COUNT0 = 585 * PERIOD
 FRAME = 512 * PERIOD
 SETTLE = 40e-6
+MOVE_BEFORE = 1e-6
 HERE = Path(__file__).resolve().parent
 
 TT_INPUTS = [0.300, 0.325, 0.350, 0.375, 0.400, 0.425, 0.450, 0.475, 0.500, 0.250, 0.550]
@@ -17,15 +18,25 @@ def us(seconds):
     return f"{seconds * 1e6:.4f}u"
 
 
-def input_steps(levels):
+def input_steps(levels, moves=None):
+    """Each level is set while the hold tracks; a move, where given, comes once the hold has opened."""
+    moves = moves or [0.0] * len(levels)
     points = [f"0 {levels[0]}"]
-    for index in range(1, len(levels)):
-        step = FIRST_COUNT0 + FRAME * index - SETTLE
-        points.append(f"{us(step)} {levels[index - 1]} {us(step + 100e-9)} {levels[index]}")
+    last = levels[0]
+    for index, (level, move) in enumerate(zip(levels, moves)):
+        count0 = FIRST_COUNT0 + FRAME * index
+        if index:
+            step = count0 - SETTLE
+            points.append(f"{us(step)} {last} {us(step + 100e-9)} {level}")
+            last = level
+        if move:
+            step = count0 - MOVE_BEFORE
+            points.append(f"{us(step)} {last} {us(step + 100e-9)} {level + move:.6f}")
+            last = round(level + move, 6)
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(title, note, levels):
+def deck(title, note, levels, moves=None, probes=()):
     conversions = len(levels)
     stop = FIRST_COUNT0 + FRAME * (conversions - 1) + 320 * PERIOD + 4e-6
     power_from = FIRST_COUNT0 + FRAME
@@ -50,7 +61,7 @@ iref vdd iref 100n
 * smallest, and held about three quarters of all time points
 bclk clk_in 0 v = {{vdd}} / 2 * (1 + tanh(60 * sin(2 * pi * 4.096e6 * time - 0.0115)))
 vrst rst_in 0 pwl(0 0 1u {{vdd}} {us(RELEASE)} {{vdd}} {us(RELEASE + 1e-9)} 0)
-vsig sig 0 {input_steps(levels)}
+vsig sig 0 {input_steps(levels, moves)}
 rsig sig vin_cmp 1k
 
 xadc vdd 0 iref vref vin_cmp clk_in rst_in
@@ -65,7 +76,7 @@ xadc vdd 0 iref vref vin_cmp clk_in rst_in
 
 .control
 set num_threads=1
-save v(xadc.ramp) v(vin_cmp) v(xadc.reset_drv) v(valid) v(underrange) v(overrange) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdd) v(vdd)
+save{''.join(f' v(xadc.{probe})' for probe in probes)} v(xadc.ramp) v(vin_cmp) v(xadc.reset_drv) v(valid) v(underrange) v(overrange) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdd) v(vdd)
 tran 30.517578125n {us(stop)}
 meas tran supply_a avg i(vdd) from={us(power_from)} to={us(power_to)}
 meas tran supply_v find v(vdd) at={us(power_from)}
@@ -74,9 +85,9 @@ echo "power_uw = $&power"
 linearize
 let ramp = v(xadc.ramp)
 let reset_mon = v(xadc.reset_drv)
-set wr_singlescale
+{''.join(f'let {probe} = v(xadc.{probe})' + chr(10) for probe in probes)}set wr_singlescale
 set wr_vecnames
-wrdata convert.txt ramp vin_cmp reset_mon valid underrange overrange done code0 code1 code2 code3 code4 code5 code6 code7
+wrdata convert.txt{''.join(' ' + probe for probe in probes)} ramp vin_cmp reset_mon valid underrange overrange done code0 code1 code2 code3 code4 code5 code6 code7
 .endc
 .end
 """

@@ -1,8 +1,10 @@
-ramp chain, input hold and comparator over two conversions
+ramp chain, input hold and comparator over four conversions
 * the supply ramps from zero with every node at zero, so no operating point is
-* needed and the first conversion shows start-up; phases come from pulses
-* through kit inverters, and the second conversion is recorded, so count 0 of
-* its ramp begins at 768 counts (187.5 us)
+* needed and the first conversions show start-up; phases come from pulses
+* through kit inverters
+* the fourth conversion is recorded, so count 0 of its ramp begins at 1792
+* counts (437.5 us); V_MID and the integrator's start settle over the first
+* three, and at ss_cold the third ramp still lagged the fourth by 0.8 of a count
 * the ramp bench reads the ramp at every count, and the centre bench reads the
 * comparator's trip with the input at 0.4 V
 
@@ -43,10 +45,10 @@ xcmp vdd 0 ib_cmp ramp vheld cmp comparator
 .control
 set num_threads=1
 save v(ramp) v(cmp) v(vmid) v(vlin)
-tran 20n 250.2u uic
-meas tran vmid_v find v(vmid) at=190u
-meas tran vlin_start_v find v(vlin) at=187.5u
-meas tran vlin_end_v find v(vlin) at=250u
+tran 20n 500.2u uic
+meas tran vmid_v find v(vmid) at=440u
+meas tran vlin_start_v find v(vlin) at=437.5u
+meas tran vlin_end_v find v(vlin) at=500u
 wrdata ramp.txt v(ramp)
 set wr_singlescale
 set wr_vecnames

@@ -1,1 +1,1 @@
-"""Measurements and the error model of the damask-ramp converter."""
+"""Measurements that the benches make on what ngspice wrote."""

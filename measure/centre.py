@@ -16,9 +16,9 @@ import sys
 
 import numpy as np
 
-from model.convert import rising_edges
-from model.ramp import COUNTS, PERIOD, fit_sinh, samples_from_waveform
-from model.waveform import WaveformError, bench_file, read_named_table, run_post, sample_at
+from measure.convert import rising_edges
+from measure.ramp import COUNTS, PERIOD, fit_sinh, samples_from_waveform
+from measure.waveform import WaveformError, bench_file, read_named_table, run_post, sample_at
 
 
 def trip_instant(times, level, threshold, start, period=PERIOD):

@@ -13,8 +13,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.ramp import COUNTS, PERIOD
-from model.waveform import WaveformError, bench_file, read_named_table, run_post, sample_at
+from measure.ramp import COUNTS, PERIOD
+from measure.waveform import WaveformError, bench_file, read_named_table, run_post, sample_at
 
 RESET_COUNT = 256
 READ_COUNT = 320

@@ -11,33 +11,15 @@ over the samples, and each step is compared with the law's own step.
 
 import argparse
 import sys
-from dataclasses import dataclass
 
 import numpy as np
 
-from model.waveform import WaveformError, bench_file, read_table, run_post, sample_at
+from measure.waveform import WaveformError, bench_file, read_table, run_post, sample_at
+from model import law as sinh_law
 
 COUNTS = 256
 PERIOD = 1 / 4.096e6
 END_WINDOW = 8
-
-
-@dataclass(frozen=True)
-class SinhLaw:
-    offset: float
-    amplitude: float
-    centre: float
-    scale: float
-
-    def __call__(self, counts):
-        counts = np.asarray(counts, dtype=float)
-        return self.offset + self.amplitude * np.sinh((counts - self.centre) / self.scale)
-
-    @property
-    def end_to_centre(self):
-        """Slope at the farther end over slope at the centre, for 256 counts."""
-        far = max(abs(self.centre), abs(COUNTS - 1 - self.centre))
-        return float(np.cosh(far / self.scale))
 
 
 def steps(samples):
@@ -79,45 +61,9 @@ def step_ratios(samples, width=END_WINDOW):
     return float(rise[:width].mean() / finest), float(rise[-width:].mean() / finest)
 
 
-def _linear_fit(counts, samples, centre, scale):
-    basis = np.column_stack([np.ones_like(counts), np.sinh((counts - centre) / scale)])
-    coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
-    residual = samples - basis @ coefficients
-    return coefficients, float(residual @ residual)
-
-
 def fit_sinh(samples):
-    """Least-squares sinh law through the samples, counted from zero."""
-    samples = check_ramp(samples)
-    counts = np.arange(samples.size, dtype=float)
-    last = samples.size - 1
-
-    def cost(centre, scale):
-        return _linear_fit(counts, samples, centre, scale)[1]
-
-    # coarse grid
-    centres = np.linspace(0, last, 65)
-    scales = np.geomspace(last / 40, last * 4, 61)
-    grid = [(cost(c, s), c, s) for c in centres for s in scales]
-    _, centre, scale = min(grid)
-
-    # pattern search
-    step_centre, step_scale = last / 64, 0.1
-    best = cost(centre, scale)
-    while step_centre > 1e-6:
-        moved = False
-        for dc, ds in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-            trial_centre = centre + dc * step_centre
-            trial_scale = scale * np.exp(ds * step_scale)
-            trial = cost(trial_centre, trial_scale)
-            if trial < best:
-                best, centre, scale, moved = trial, trial_centre, trial_scale, True
-        if not moved:
-            step_centre /= 2
-            step_scale /= 2
-
-    (offset, amplitude), _ = _linear_fit(counts, samples, centre, scale)
-    return SinhLaw(float(offset), float(amplitude), float(centre), float(scale))
+    """Best-fit sinh law through a checked ramp, counted from zero."""
+    return sinh_law.fit_sinh(check_ramp(samples))
 
 
 def step_to_law(samples, law=None):

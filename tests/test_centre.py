@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model import centre
-from model.waveform import WaveformError
+from measure import centre
+from measure.waveform import WaveformError
 from synthetic import PERIOD, ramp_table, sinh_ramp, write_named_table
 
 START = 10e-6

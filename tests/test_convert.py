@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model import convert
-from model.waveform import WaveformError
+from measure import convert
+from measure.waveform import WaveformError
 from synthetic import conversion_record, sinh_ramp, write_named_table
 
 RAMP = sinh_ramp()

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model import ramp
-from model.waveform import WaveformError
+from measure import ramp
+from measure.waveform import WaveformError
 from synthetic import sinh_ramp, v_turn_ramp
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"

@@ -1,0 +1,1 @@
+"""Model of the converter's errors and noise, fitted to one corner's block runs."""
