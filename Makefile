@@ -47,6 +47,16 @@ doc/sinh_cell_layout.png: $(LAYOUT_DIR)/sinh_cell.gds layout/plot.py
 sim: cosim
 	signoff sim $(CONFIG) convert --corner tt
 
+# control logic bench and reset test in Icarus, into build/logic
+.PHONY: logic
+logic:
+	$(PYTHON) benches/logic/run.py
+
+# control logic through the kit's stock OpenROAD flow, into build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py
+
 test: cosim layout
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -60,6 +70,12 @@ crossings: cosim layout
 		--corner $(CROSSINGS) --samples 0 --out $(BUILD_DIR)/crossings/blocks
 	signoff sim benches/crossings.toml centre \
 		--corner $(CROSSINGS) --out $(BUILD_DIR)/crossings/centre
+
+# datasheet plots and results table, from the last sign-off run of both
+# configurations
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) -m doc.datasheet $(BUILD_DIR)/signoff/damask_ramp --cell-signoff $(BUILD_DIR)/signoff/sinh_cell
 
 clean:
 	rm -rf $(BUILD_DIR)

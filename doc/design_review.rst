@@ -51,8 +51,9 @@ First review
        comes; reset loads count 256 and valid waits for a whole ramp.
      - ``convert_tt`` records 0.25 and 0.55 V. The edge cases at counts 0,
        1, 254, 255 and 256, chatter in reset and a mid-frame reset were run
-       once in an ngspice d_cosim deck outside the project; the logic bench
-       that keeps them is not built yet.
+       once in an ngspice d_cosim deck outside the project; the ``logic``
+       bench keeps them, with a trip at every count, and its Icarus reset
+       test checks the phase after reset.
    * - R4
      - The noise bench misses V_MID's sampled noise, kT/C_INT and the
        integrator's accumulated current noise.
@@ -66,8 +67,11 @@ First review
      - serious
      - Centre delay at most 0.15 us; the model is to take the delay as a
        function of slope and be compared with whole conversions.
-     - Comparator bench (delay on the centre and end slopes). The model bench
-       is not built yet.
+     - Comparator bench (delay on the centre and end slopes at three levels);
+       ``model`` bench at every corner, whose level_error_steps compares the
+       model with whole conversions at both ends of the input range and the
+       centre, and which also prints the error with the centre delay held
+       constant (level_error_constant_delay_steps).
    * - R6
      - A failed operating point in the noise and loop benches passes silently.
      - minor
@@ -81,9 +85,13 @@ First review
    * - R7
      - Logic power was budgeted 3.5 times too low.
      - minor
-     - Code register and flags load with an enable, ready for clock gating in
-       the flow; logic budget 2 uW.
-     - The flow bench and the total power goal, not built yet.
+     - Latch-based clock gates on the code register and flags, the trip
+       capture, the phase lines (clocked only when one changes), the
+       synchroniser (clocked from count 509 to the window's end) and the done
+       and armed flops. The 2 uW budget is not reached: the counter and the
+       reset synchroniser still run every clock.
+     - ``flow`` bench (power_uw at the typical Liberty with the activity of
+       four conversions) and the total_power_uw goal.
 
 Second review
 -------------
@@ -105,7 +113,13 @@ Second review
      - The model must find where the moving sine crosses each ramp, at a
        stated frequency in the envelope band, and gate SNDR on that. A hold
        switch and capacitor on the input follow if SNDR then misses 20 dB.
-     - The model bench, not built yet.
+     - The input hold (third review, V1). The ``model`` bench samples the
+       sine as the hold opens and carries its movement through the open
+       switch's leakage up to the trip, at 123.0 Hz and 3599.6 Hz; its
+       agreement inputs move by 20 mV once the hold has opened, so a
+       converter that follows the live input latches on the wrong side of
+       the level. The model fault (the track line inverted in the top
+       netlist) is caught by model_agreement.
    * - S2
      - No row required the ramp to cover the input range, so a ramp that
        reaches only ±90 mV passed every row.
@@ -125,7 +139,11 @@ Second review
      - Inputs are to be placed one local step below and above chosen model
        levels (both ends and the centre); each pair must latch codes on
        opposite sides of its level.
-     - The model bench, not built yet.
+     - ``model`` bench at every corner: the inputs sit on the model's
+       neighbouring levels at the levels nearest 0.30 and 0.50 V and at the
+       finest step; a pair on one side of its level ends the run with an
+       error, and the level error is read from each comparator edge;
+       ``tests/test_agreement.py``.
 
 Third review
 ------------
@@ -155,8 +173,9 @@ crossing for V9).
        and 34 pF of cap_cmim, tracking in counts 256 to 501 and holding from 502 to 255 on
        a track line from the logic through kit inverters.
      - ``hold`` bench at every corner; ``convert_tt``, ``convert`` and
-       ``centre`` with the hold in the path. The model's SNDR with a moving
-       input is not built yet.
+       ``centre`` with the hold in the path; ``model`` bench (SNDR of a
+       sine that moves through the conversion, at a low and a near-Nyquist
+       frequency).
    * - V2
      - The comparator's kick on the floating hold capacitor, about 11 mV at
        0.40 V with the pair's wells at its tail, breaks centre_offset.
@@ -205,8 +224,8 @@ crossing for V9).
      - done is a port of the top netlist and a bit of d_cosim's output
        vector.
      - ``convert`` bench (done_strobe: every code load must raise done for
-       one count). The logic bench and the Icarus reset test are not built
-       yet.
+       one count). The ``logic`` bench checks done in every count, and its
+       Icarus reset test checks that done is never unknown after reset.
    * - V8
      - No row read the comparator bench, so the sign-off never ran it.
      - minor

@@ -248,3 +248,44 @@ Noise margin thinned by the longer load
    square root of two, since the mirror's flicker noise, not kT/C, carries
    part of it. The V_MID window is now 66.4 us, the time from the end of reset
    at count 368 to the centre count.
+
+Ramp recorded before it was steady
+   The ramp bench recorded the second conversion after power-up. A run of the
+   same deck for five conversions showed the third and every later ramp
+   leading the second by about a third of a count (0.19 mV at the centre and
+   1.0 mV at the ends at tt), although V_MID had settled. The whole converter's
+   ramps lead the bench's by the same amount, so the model's levels sat 0.2 to
+   0.4 of a step away from the transistors'. The ramp and centre benches now
+   record the third conversion (count 0 at 312.5 us).
+
+Sinh law fitted in volts
+   The least-squares fit in volts is ruled by the coarse steps at the ends and
+   left up to 1.16 local steps of residual near counts 96 to 112 at tt. The
+   model's level at the centre was then 1.16 steps from the transistors'
+   (model bench, tt, first run), over the one-step limit. The model now fits
+   the law in counts, each residual weighted by the inverse of the law's own
+   step, which leaves 0.26 steps at the centre and 0.34 at 0.30 V. The ramp
+   bench's step rows keep the fit in volts, since they judge steps in volts.
+
+SNDR at the edge of its limit at ss_cold
+   The first model bench runs gave 20.06 dB at ss_cold at -30 dBFS, against
+   the 20 dB limit (20.97 dB at tt, 20.89 dB at ff_hot). A -30 dBFS sine spans
+   about eleven of the finest steps, which had grown to 0.58 mV with the
+   110 kOhm load, and the noise (139 uV at ss_cold) was about as large as the
+   quantisation. The integrator now runs 44 nA onto 16 pF with its PMOS
+   mirror lengthened from 50 to 100 um, so the ramp keeps its span while the
+   source's integrated current noise and kT/C_INT fall, and V_MID has four
+   58 um capacitors instead of two. The noise bench at ss_cold read 139.2,
+   132.2 (longer mirror), 126.0 (four V_MID capacitors) and 116.6 uV (twice
+   the current and capacitor).
+
+Control logic over its power budget
+   The first routed control logic drew 7.25 uW at the typical Liberty, with
+   only the code register and the trip capture clock-gated, and the total
+   power goal read 12.14 uW against 12. Twenty free-running flops and their
+   clock tree were most of it. Clock gates on the phase lines (clocked only
+   when one changes), on the synchroniser (clocked from count 509 to the end
+   of the window) and on the done and armed flops brought it to 5.90 uW
+   (``flow`` bench). A clock tree of the flow's default large buffers cost
+   about 1.2 uW more than one of sg13g2_buf_1, so the flow builds the tree
+   from sg13g2_buf_1 only.

@@ -1,0 +1,310 @@
+damask-ramp datasheet
+=====================
+
+damask-ramp is an 8-bit companding single-slope ADC on IHP SG13G2 (sg13_lv
+devices) for the baseband envelope of a duty-cycled sub-GHz wake-up receiver.
+Its steps near mid-scale are several times finer than at the ends of the
+input range, so a packet far below full scale still spans many codes. It
+converts at 8 kS/s from a 4.096 MHz clock and a 1.2 V supply.
+
+Design
+------
+
+An integrator charges 8 pF of cap_cmim from a 22 nA PMOS cascode source, so
+its output v_lin rises linearly through each ramp. The sinh cell compares
+v_lin with V_MID, a bias level held on about 10 pF, in two subthreshold
+exponential mirror pairs whose currents subtract at one node:
+
+   i = 2·I_B·sinh((v_lin − V_MID)/(n·U_T))
+
+An rppd load of 110 kOhm returned to VREF, filtered by a cap_cmim, turns
+that current into the comparison ramp. The input hold samples vin onto 34 pF
+of cap_cmim behind an NMOS switch with a half-size dummy, and a
+continuous-time comparator (a PMOS input pair with drain cascodes, a mirror
+load, a common-source second stage and an inverter) compares the ramp with
+the held input. The conversion control, written in SystemVerilog, counts the
+clock, drives the integrator's source, reset and sink and the hold's track
+line, and stores the count at which the comparator trips. The bias block
+mirrors the current into IREF to the integrator, the sinh cell and the
+comparator, and sets V_MID.
+
+Companding law
+~~~~~~~~~~~~~~
+
+Because v_lin is linear in the count k, the ramp follows a hyperbolic sine of
+the count:
+
+   v(k) = V0 + A·sinh((k − k0)/ks)
+
+V0 lies at the reference and k0 near count 128, where v_lin crosses V_MID.
+The step at count k is A/ks·cosh((k − k0)/ks), so the finest step lies at the
+centre and the steps grow as cosh toward both ends. A still input x latches
+the code of the count in which the ramp first reaches it, close to
+k0 + ks·asinh((x − V0)/A). The four constants move with process, supply and
+temperature. The model bench fits them to each corner's ramp, weighting every
+residual by the inverse of its local step so that the fine steps near the
+centre rule the fit, and the fitted laws are given with the results.
+
+Conversion phases
+~~~~~~~~~~~~~~~~~
+
+One conversion is 512 counts of the 4.096 MHz clock (244.14 ns a count),
+125 us in all. The ramp rises in counts 0 to 255. The integrator is then
+reset to V_MID, discharged below it by its sink and started again ten counts
+before count 0, so that the ramp is already moving upward when the code
+window opens. The input hold tracks vin while the ramp is at rest and holds
+it from count 502, ten counts before the ramp, to the end of the ramp.
+
+The comparator output passes a two-flop synchroniser, so its first rising
+edge is taken in counts 2 to 257 and the code is that count less 2, the count
+in which the ramp crossed the held input. The code register and its flags
+load at the end of count 258, and done is high for the one count that
+follows.
+
+Pins
+----
+
+The top netlist is the subcircuit damask_ramp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Pin
+     - Type
+     - Function
+   * - VDD
+     - supply
+     - 1.2 V, from 1.08 to 1.32 V
+   * - VSS
+     - supply
+     - ground
+   * - IREF
+     - analog in
+     - bias current, 100 nA into the pin
+   * - VREF
+     - analog in
+     - 0.4 V reference. The ramp load returns to it, so it carries the
+       load's current, which reverses at mid-ramp.
+   * - vin
+     - analog in
+     - input, 0.30 to 0.50 V, loaded by the 34 pF hold capacitor while the
+       hold tracks
+   * - clk_in
+     - digital in
+     - 4.096 MHz clock
+   * - rst_in
+     - digital in
+     - reset, active high, asserted asynchronously and released through a
+       two-flop synchroniser
+   * - code0 to code7
+     - digital out
+     - code, code0 the least significant bit
+   * - valid
+     - digital out
+     - high from the first code loaded after reset
+   * - underrange
+     - digital out
+     - the comparator was high before the window opened (code 0)
+   * - overrange
+     - digital out
+     - no comparator edge came in the window (code 255)
+   * - done
+     - digital out
+     - high for one count as each new code appears
+
+Digital pins swing between VSS and VDD.
+
+Phases
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 34 34
+
+   * - Counts
+     - Phase
+     - Integrator
+     - Input hold
+   * - 0 to 255
+     - ramp
+     - source on, code window open
+     - holds
+   * - 256 to 367
+     - reset
+     - reset switch closed
+     - tracks
+   * - 368 to 501
+     - predischarge
+     - sink on
+     - tracks
+   * - 502 to 511
+     - pre-roll
+     - source on
+     - holds
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Count
+     - Event in the control logic
+   * - 2 to 257
+     - the first rising edge of the synchronised comparator is taken, and
+       the code is the count less 2
+   * - 258
+     - code, valid, underrange and overrange load at the end of the count,
+       and done is high for the next count
+   * - 256 after reset
+     - the count that reset loads, so the integrator is reset before its
+       first ramp
+
+Operating conditions
+--------------------
+
+The sign-off runs its benches at three corners. A few rows run at one
+corner only, as the results table shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - VDD
+     - Temperature
+     - Resistors, capacitors, HBTs
+   * - tt
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.08 V
+     - 0 C
+     - wcs
+   * - ff_hot
+     - ff
+     - 1.32 V
+     - 70 C
+     - bcs
+
+At every corner the converter runs with these conditions:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - VREF
+     - 0.4 V
+   * - IREF
+     - 100 nA into the pin
+   * - clk_in
+     - 4.096 MHz
+   * - conversion rate
+     - 8 kS/s
+   * - input range
+     - 0.30 to 0.50 V
+   * - full scale (0 dBFS)
+     - 100 mV of amplitude about VREF
+   * - input source
+     - 1 kOhm in the testbenches
+
+The crossings of the specification's ranges (ss at 0 C with best-case
+passives, ff at 70 C and 1.08 V with worst-case passives) are run outside the
+sign-off, and their results are kept in the corners document, "Corners and
+crossings".
+
+Results
+-------
+
+.. include:: datasheet_results.rst
+
+Plots
+-----
+
+Every plot is drawn from the same sign-off run as the results table.
+
+.. figure:: datasheet_transfer.png
+   :width: 100%
+
+   Code against a still input at each corner. The lines are the model's
+   transition levels, fitted to each corner's block runs by the model bench.
+   The points, where those benches ran, are codes that the whole converter
+   latched in transistors (the convert_tt bench at tt and the convert bench
+   at every corner).
+
+.. figure:: datasheet_steps.png
+   :width: 100%
+
+   Step against code at each corner: the ramp at count k + 1 less the ramp
+   at count k, read from one conversion of the ramp bench.
+
+.. figure:: datasheet_noise.png
+   :width: 100%
+
+   Input-referred noise density at each corner from the noise bench, with
+   the ramp chain frozen at mid-scale and the comparator held at its trip
+   point. It is the .noise density at the comparator's output divided by the
+   comparator's low-frequency gain, so above the comparator's bandwidth it
+   falls with the gain. The sampled terms of the noise row (V_MID, kT/C of
+   the integrator and the hold, and the integrator's current noise) are
+   added to it as totals and do not appear here. ngspice has no periodic
+   noise analysis, so the spectrum is an estimate from .noise.
+
+.. figure:: datasheet_sndr.png
+   :width: 100%
+
+   SNDR of a coherent sine against its amplitude at each corner, from the
+   model bench, with codes read back through the corner's fitted law. Each
+   point is the lesser of the two frequencies (123.0 Hz, near fs/64, and
+   3599.6 Hz, near 0.45·fs). The dashed line is an ideal uniform 8-bit
+   quantiser over 0.30 to 0.50 V with no noise, run through the same sine
+   sweep and taken the same way. The dotted lines mark the limits of the
+   sndr row and its stretch row.
+
+.. figure:: sinh_cell_layout.png
+   :width: 100%
+
+   The drawn sinh cell with its mirrors. Each exponential pair is placed in
+   common centroid with dummies, the PMOS output mirrors are interdigitated,
+   and a substrate tie row borders every NMOS row.
+
+Using the codes
+---------------
+
+Reconstruction
+~~~~~~~~~~~~~~
+
+A code c is read back as the law at the middle of its count,
+V0 + A·sinh((c + 0.5 − k0)/ks), which is how the SNDR rows are measured. The
+law must be the one of the operating conditions, since its constants move
+over the corners (the fitted laws are given with the results). The model's
+transition levels also carry the comparator's delay and the hold's pedestal
+and kick, which the law alone leaves out.
+
+The input is sampled as the hold opens at the start of count 502. Its code
+loads at the end of count 258, 269 counts (65.7 us) later. The input must
+settle onto the hold capacitor within the 246 counts of tracking (60 us).
+
+Underrange and overrange
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+An input below the ramp at count 0 finds the comparator already high when
+the window opens. The code is then 0 and underrange is set. An input above
+the ramp at count 255 gives no edge in the window, so the code is 255 and
+overrange is set. Both flags load with the code and stay until the next load.
+No flag is raised for an input from 0.30 to 0.50 V (the range_flags rows),
+and the centre bench holds the input reach on each side of the reference.
+
+valid and done
+~~~~~~~~~~~~~~
+
+After reset the count starts at 256, in the reset phase, and the outputs are
+low. valid rises with the first code, which loads at count 258 once a whole
+ramp has been seen, about 516 clock periods (126 us) after rst_in is
+released. It stays high until the next reset. done is high for one count as
+each new code appears, once every 512 counts. A code stays on code0 to code7
+from its load to the next, so it can be read at any time between two done
+strobes.

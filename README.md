@@ -25,6 +25,9 @@ of a 4.096 MHz clock when it trips: 512 counts a conversion, 8 kS/s, from a
                                    └──► code[7:0], valid, underrange, overrange, done
 ```
 
+The [datasheet](doc/datasheet.rst) is the converter's reference manual: pins,
+phases, operating conditions, results at every corner and plots.
+
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit
@@ -114,16 +117,18 @@ From a clone:
 | command | what it does |
 |---|---|
 | `make sim` | builds the control logic into an ngspice d_cosim model with Verilator and runs one whole conversion bench (0.30, 0.40 and 0.50 V) at typical |
+| `make logic` | runs the control logic's self-checking testbench and reset test in Icarus Verilog, in `build/logic/` |
 | `make layout` | draws the sinh cell from the kit's PCells into `build/layout/sinh_cell.gds` (never committed) |
 | `make layout-png` | draws `doc/sinh_cell_layout.png` from that GDS |
 | `make test` | the test command: runs the measurement and layout-rule tests (pytest), then `signoff run` on `signoff/sinh_cell.toml` and on `signoff/damask_ramp.toml`, the whole sign-off |
 | `make crossings` | outside CI: each block's shortest bench and the centre bench's reach over 30 samples at the two crossing corners |
+| `make datasheet` | after `make test`, draws the datasheet's plots and writes its results table (`doc/datasheet_*.png`, `doc/datasheet_results.rst`) from the sign-off runs in `build/signoff/`, with `doc/datasheet.py` |
 
 The project needs `signoff`, the sign-off command installed on the design
 machines, with ngspice 45 (with XSPICE and its vlnggen script), Verilator,
-g++, GNU make, the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with the
-packages in `requirements.txt` (numpy, pytest, and klayout, which draws and
-measures the layout). `.ci/run` installs what is missing and runs
+Icarus Verilog, g++, GNU make, the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with the
+packages in `requirements.txt` (numpy, pytest, klayout, which draws and
+measures the layout, and matplotlib, which draws the datasheet's plots). `.ci/run` installs what is missing and runs
 `make test`, and fails unless each configuration ends SIGNOFF PASS or
 SIGNOFF OPEN. The last line of a sign-off run is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
@@ -136,9 +141,11 @@ parts not built yet.
 |---|---|
 | `spice/` | one hand-written subcircuit a block (bias, integrator, sinh_cell, ramp_load, input_hold, comparator) and the top netlist `damask_ramp.sp`, which benches include |
 | `rtl/` | conversion control and its d_cosim wrapper |
-| `benches/` | ngspice decks, one per figure group; `make_convert_decks.py` writes the two whole-converter decks; `crossings.toml` names the crossing corners |
+| `benches/` | ngspice decks, one per figure group; `make_convert_decks.py` writes the two whole-converter decks (and the model bench's agreement deck); `crossings.toml` names the crossing corners; `logic/` holds the control logic's self-checking testbench and reset test |
 | `layout/` | `sinh_cell.py` draws the sinh cell, `rules.py` measures LU.b, wide-metal spacing and port labels on the drawn GDS, `plot.py` draws the PNG |
-| `model/` | Python measurements of the ramp, the centre and whole conversions, run after the decks |
+| `model/` | the model of errors and noise: the fitted sinh law, the comparator's delay against slope and level, the hold, the whole converter and the SNDR of a coherent sine |
+| `measure/` | Python measurements on what the decks wrote (ramp, centre, whole conversions, block records), and the model bench that runs the block decks, fits the model and checks it against whole conversions |
+| `flow/` | the control logic's run through the kit's stock OpenROAD flow, with its timing, DRC and power (`flow/run.py`) |
 | `tests/` | pytest cases with known answers; `tests/cases/` holds the synthetic inputs, `tests/faults/` the planted faults |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `doc/` | design review, failure log, corners document and the layout picture |
