@@ -2,7 +2,7 @@ convert_tt: whole converter, nine inputs across the range and two beyond
 * the nine inputs from 0.30 to 0.50 V are judged; 0.25 and 0.55 V record the out-of-range codes and flags
 * written by benches/make_convert_decks.py
 * the supply ramps from zero and rst is held until 80 us, while vmid charges
-* its 10 pF; count 0 of the first conversion then begins at clock edge 585
+* its 20 pF; count 0 of the first conversion then begins at clock edge 585
 * (142.8 us), and the input steps 40 us before each ramp, while the hold tracks
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

@@ -58,7 +58,7 @@ First review
      - The noise bench misses V_MID's sampled noise, kT/C_INT and the
        integrator's accumulated current noise.
      - serious
-     - 5 pF of cap_cmim on V_MID, later 10 pF; the noise bench adds each sampled term,
+     - 5 pF of cap_cmim on V_MID, later 20 pF; the noise bench adds each sampled term,
        referred by the corner's measured centre gain, and prints each share.
      - ``noise`` bench at every corner (ramp_uv, comparator_uv, vmid_uv,
        ktc_uv, integrator_uv, total_uv).
@@ -141,8 +141,9 @@ Second review
        opposite sides of its level.
      - ``model`` bench at every corner: the inputs sit on the model's
        neighbouring levels at the levels nearest 0.30 and 0.50 V and at the
-       finest step; a pair on one side of its level ends the run with an
-       error, and the level error is read from each comparator edge;
+       finest step; a level whose input below or above latched a code on its
+       far side is counted by the project's own row agreement_sides, and the
+       level error is read from each comparator edge;
        ``tests/test_agreement.py``.
 
 Third review
@@ -268,7 +269,7 @@ plan would fail. Each change was checked by the benches named.
        corners and recovered too slowly from each reset. A resistor in place
        of the long diode passed the mirror chain's current noise to V_MID.
      - ``noise`` bench (vmid_uv) and ``ramp`` bench at every corner.
-   * - I_INT is 22 nA and C_INT 8 pF. The sink's reference is copied from the
+   * - I_INT is 44 nA and C_INT 16 pF (22 nA and 8 pF at first). The sink's reference is copied from the
        source's own PMOS diode inside the integrator, so the bias block has no
        ib_sink output and the integrator no ib_sink port.
      - Separate bias legs for source and sink gave a 3.6% source-to-sink
@@ -308,8 +309,27 @@ plan would fail. Each change was checked by the benches named.
        counts late.
      - ``centre`` bench at tt in the sign-off and at both crossings
        (``make crossings``, kept in the corners document).
-   * - V_MID carries about 10 pF of cap_cmim, two 58 um squares.
+   * - V_MID carries about 20 pF of cap_cmim, four 58 um squares.
      - With R_L at 110 kOhm one square left the noise row 4.6 uV inside its
-       limit at ss_cold (``noise`` bench at every corner, before the second
-       square; the failure log).
-     - ``noise`` bench at every corner.
+       limit at ss_cold, and two left the SNDR row 0.06 dB above its limit
+       there (``noise`` and ``model`` benches; the failure log).
+     - ``noise`` and ``model`` benches at every corner.
+   * - The integrator's source runs two units of 22 nA onto 16 pF, and its
+       PMOS mirror devices are 100 um long.
+     - The integrated current noise of the source was the largest share of
+       the noise at ss_cold, and the SNDR row had no margin there.
+     - ``noise`` and ``model`` benches at every corner.
+   * - The ramp and centre benches record the fourth conversion after power-up.
+     - At ss_cold the third ramp still lagged the steady ones by 0.8 of a
+       count, which the model took for a level error.
+     - ``ramp``, ``centre`` and ``model`` benches.
+   * - The model fits the sinh law in counts, and its agreement run settles
+       the converter with two conversions before the judged ones.
+     - The fit in volts left about one local step of residual at the
+       centre, and the first conversion after reset is not yet steady.
+     - ``model`` bench; ``tests/test_model.py``.
+   * - Five latch-based clock gates in the control logic (code register and
+       flags, trip capture, phase lines, synchroniser, done and armed).
+     - With two gates the routed logic drew 7.25 uW and the total power goal
+       missed 12 uW.
+     - ``flow`` bench (power_uw) and the total_power_uw goal.

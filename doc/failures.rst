@@ -289,3 +289,11 @@ Control logic over its power budget
    (``flow`` bench). A clock tree of the flow's default large buffers cost
    about 1.2 uW more than one of sg13g2_buf_1, so the flow builds the tree
    from sg13g2_buf_1 only.
+
+Model fault read as a broken bench
+   The model bench first ended with an error when an input latched on its
+   level's far side. Under the planted track fault the sign-off then took
+   model_agreement as not measured rather than missed, so the fault counted
+   as not caught (first clean-clone run, level errors of 8 to 33 steps). The
+   bench now prints far_side_levels and exits normally, and the project's own
+   row agreement_sides holds it to zero.
