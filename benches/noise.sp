@@ -159,7 +159,7 @@ set vmid_uv = $&n
 * integrator source current, thermal and flicker, integrated on the capacitor
 * from the end of reset to the centre count: charge variance is the current
 * spectrum through the window sin^2(pi f T)/(pi f)^2 with T = 65 us
-if $source_current < 30e-9 | $source_current > 60e-9
+if $source_current < 15e-9 | $source_current > 30e-9
   echo "noise: integrator source current off, operating point not trusted"
   quit 1
 end

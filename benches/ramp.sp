@@ -4,7 +4,8 @@ ramp chain, input hold and comparator over four conversions
 * through kit inverters
 * the fourth conversion is recorded, so count 0 of its ramp begins at 1792
 * counts (437.5 us); V_MID and the integrator's start settle over the first
-* three, and at ss_cold the third ramp still lagged the fourth by 0.8 of a count
+* three, and at ss_cold the second ramp lagged the steady ones by six counts
+* and the third by 0.16 of a count
 * the ramp bench reads the ramp at every count, and the centre bench reads the
 * comparator's trip with the input at 0.4 V
 

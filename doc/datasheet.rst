@@ -10,7 +10,7 @@ converts at 8 kS/s from a 4.096 MHz clock and a 1.2 V supply.
 Design
 ------
 
-An integrator charges 16 pF of cap_cmim from a 44 nA PMOS cascode source, so
+An integrator charges 8 pF of cap_cmim from a 22 nA PMOS cascode source, so
 its output v_lin rises linearly through each ramp. The sinh cell compares
 v_lin with V_MID, a bias level held on about 20 pF, in two subthreshold
 exponential mirror pairs whose currents subtract at one node:

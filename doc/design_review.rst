@@ -269,7 +269,7 @@ plan would fail. Each change was checked by the benches named.
        corners and recovered too slowly from each reset. A resistor in place
        of the long diode passed the mirror chain's current noise to V_MID.
      - ``noise`` bench (vmid_uv) and ``ramp`` bench at every corner.
-   * - I_INT is 44 nA and C_INT 16 pF (22 nA and 8 pF at first). The sink's reference is copied from the
+   * - I_INT is 22 nA and C_INT 8 pF. The sink's reference is copied from the
        source's own PMOS diode inside the integrator, so the bias block has no
        ib_sink output and the integrator no ib_sink port.
      - Separate bias legs for source and sink gave a 3.6% source-to-sink
@@ -312,12 +312,9 @@ plan would fail. Each change was checked by the benches named.
    * - V_MID carries about 20 pF of cap_cmim, four 58 um squares.
      - With R_L at 110 kOhm one square left the noise row 4.6 uV inside its
        limit at ss_cold, and two left the SNDR row 0.06 dB above its limit
-       there (``noise`` and ``model`` benches; the failure log).
-     - ``noise`` and ``model`` benches at every corner.
-   * - The integrator's source runs two units of 22 nA onto 16 pF, and its
-       PMOS mirror devices are 100 um long.
-     - The integrated current noise of the source was the largest share of
-       the noise at ss_cold, and the SNDR row had no margin there.
+       there (``noise`` and ``model`` benches; the failure log). A doubled
+       integrator and a longer source mirror cut the noise further but
+       narrowed the ramp at the hot, low-supply crossing, and were left out.
      - ``noise`` and ``model`` benches at every corner.
    * - The ramp and centre benches record the fourth conversion after power-up.
      - At ss_cold the third ramp still lagged the steady ones by 0.8 of a

@@ -256,7 +256,10 @@ Ramp recorded before it was steady
    1.0 mV at the ends at tt), although V_MID had settled. The whole converter's
    ramps lead the bench's by the same amount, so the model's levels sat 0.2 to
    0.4 of a step away from the transistors'. The ramp and centre benches now
-   record the third conversion (count 0 at 312.5 us).
+   record the fourth conversion (count 0 at 437.5 us). With V_MID on four
+   capacitors, a five-conversion run of the deck at ss_cold showed the second
+   ramp six counts and the third 0.16 of a count behind the steady ones, and
+   the fourth on them.
 
 Sinh law fitted in volts
    The least-squares fit in volts is ruled by the coarse steps at the ends and
@@ -272,12 +275,18 @@ SNDR at the edge of its limit at ss_cold
    the 20 dB limit (20.97 dB at tt, 20.89 dB at ff_hot). A -30 dBFS sine spans
    about eleven of the finest steps, which had grown to 0.58 mV with the
    110 kOhm load, and the noise (139 uV at ss_cold) was about as large as the
-   quantisation. The integrator now runs 44 nA onto 16 pF with its PMOS
-   mirror lengthened from 50 to 100 um, so the ramp keeps its span while the
-   source's integrated current noise and kT/C_INT fall, and V_MID has four
-   58 um capacitors instead of two. The noise bench at ss_cold read 139.2,
-   132.2 (longer mirror), 126.0 (four V_MID capacitors) and 116.6 uV (twice
-   the current and capacitor).
+   quantisation. Two further cuts were tried. The integrator's PMOS mirror
+   lengthened from 50 to 100 um (132.2 uV), and with it twice the current onto
+   twice the capacitor (116.6 uV), but each lowered the source current at the
+   hot, low-supply crossing and moved the ramp's centre, and reach_low there
+   fell to 96.2 mV at 3 sigma (crossing run of the doubled integrator, against
+   the 100 mV row). Both were taken out. V_MID has four 58 um capacitors
+   instead of two (133.3 uV at ss_cold), which moves the ramp at neither
+   crossing. The model bench then gave 20.29 dB at tt, 20.12 dB at ss_cold
+   and 21.47 dB at ff_hot. At -30 dBFS the figure moves by several tenths of
+   a dB as the levels shift against the sine: at tt it fell from 20.97 to
+   20.29 dB although the noise fell from 133.5 to 129.2 uV, as the law's
+   centre moved by 0.4 of a count.
 
 Control logic over its power budget
    The first routed control logic drew 7.25 uW at the typical Liberty, with
