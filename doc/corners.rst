@@ -14,8 +14,8 @@ transistors. ``make crossings`` runs two such corners outside CI:
 At each it runs the shortest bench of every block (ramp, loop, noise,
 comparator, hold) with no mismatch, then the centre bench over 30 mismatch
 samples, and judges them against the same rows as the sign-off. The sinh
-cell is the extracted one in every run below. Both runs are kept, the miss
-of the first among them.
+cell is the extracted one in every run below. Every run is kept, with the
+misses among them.
 
 First run: reach_high missed
 ----------------------------
@@ -210,7 +210,7 @@ Third run: with the second V_MID capacitor
 
 The longer load raised the noise at the sign-off corner ss_cold to 145.4 uV
 of 150 uV, so V_MID gained a second 58 um cap_cmim (see the failure log).
-``make crossings`` again, design as committed with this document, 5 min
+``make crossings`` again, design of commit e7f7fff, 5 min
 40 s in all with nothing beside it. Every row stayed met. The mismatch
 samples differ from the second run's, since the netlist gained a device.
 
@@ -294,3 +294,102 @@ samples differ from the second run's, since the netlist gained a device.
      - 213.1 to 263.3 mV over the samples, sigma 14.2 mV
      - 107.2 mV (samples 113.8 to 129.5 mV, sigma 4.81 mV)
      - met
+
+Fourth run: four V_MID capacitors and a steady ramp
+---------------------------------------------------
+
+V_MID gained two more 58 um cap_cmim for the SNDR row's margin at ss_cold,
+and the ramp and centre benches now record the fourth conversion after
+power-up (see the failure log). ``make crossings`` on this machine, 9 min
+24 s in all with nothing beside it, design of commit dd7ed1e. Every row
+stayed met.
+
+A run between the third and this one, with the integrator's current and
+capacitor doubled and its PMOS mirror lengthened, missed reach_low at
+ff_hot_low_wcs (96.2 mV at 3 sigma); that integrator was taken out, and the
+failure log keeps the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - row
+     - ss_cold_bcs
+     - ff_hot_low_wcs
+     - status
+   * - ramp span (ramp bench)
+     - 0.170 to 0.648 V
+     - 0.277 to 0.524 V
+     - recorded
+   * - law centre (counts)
+     - 127.0
+     - 127.8
+     - recorded
+   * - step_ratio (3 to 12)
+     - 5.49 to 8.85
+     - 3.74 to 4.08
+     - met
+   * - missing_codes (0)
+     - 0
+     - 0
+     - met
+   * - step_to_law (at least 0.3)
+     - 0.519
+     - 0.836
+     - met
+   * - noise (at most 150 uV)
+     - 126.55 uV (V_MID 59.2 uV)
+     - 129.05 uV (V_MID 61.2 uV)
+     - met
+   * - loop_margin (at least 45 deg)
+     - 50.22 deg
+     - 71.71 deg
+     - met
+   * - hold_kick at 0.40 V (within 2 mV)
+     - 0.515 mV
+     - 0.224 mV
+     - met
+   * - kick at 0.30 and 0.50 V (recorded)
+     - 0.303 and 0.726 mV
+     - 0.053 and 0.402 mV
+     - recorded
+   * - hold_pedestal (within 2 mV)
+     - -0.0043 mV
+     - -0.0036 mV
+     - met
+   * - hold_pedestal_span (within 0.12 mV)
+     - -0.0111 mV
+     - -0.0007 mV
+     - met
+   * - hold_droop (within 0.12 mV)
+     - -0.0230 to -0.0053 mV
+     - -0.0611 to 0.0259 mV
+     - met
+   * - hold_settling (within 0.12 mV)
+     - -0.0135 to -0.0016 mV
+     - -0.0028 to -0.0009 mV
+     - met
+   * - comparator_delay (within 0.15 us)
+     - 0.129 us
+     - 0.053 us
+     - met
+   * - comparator_headroom (at least 100 mV)
+     - 110.3 mV
+     - 249.8 mV
+     - met
+   * - centre_offset (within 8 mV at 3 sigma, 30 samples)
+     - -6.58 to 0.32 mV
+     - -3.79 to 2.35 mV
+     - met
+   * - reach_low (at least 100 mV at 3 sigma)
+     - 200.9 to 264.3 mV
+     - 111.2 to 140.5 mV
+     - met
+   * - reach_high (at least 100 mV at 3 sigma)
+     - 209.0 to 295.5 mV
+     - 108.5 to 139.2 mV
+     - met
+
+The 3 sigma rows give the bounds about the mean over the 30 samples. The
+smallest margins are reach_high at ff_hot_low_wcs (8.5 mV) and centre_offset
+at ss_cold_bcs (1.42 mV).

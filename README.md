@@ -31,45 +31,54 @@ phases, operating conditions, results at every corner and plots.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit
-e7f7fff on this machine (8 cores), which ran `signoff run` on
-`signoff/sinh_cell.toml` (SIGNOFF PASS) and on `signoff/damask_ramp.toml`
-(SIGNOFF OPEN: only the model, logic and flow items listed in
-`signoff/pending` stay open). The sinh cell is drawn and extracted in every
-bench of both; the bias, integrator, load, input hold and comparator are
-simulated from their hand-written netlists, with estimated wire loads. The
-cell column says which. Bench and corner are named in each row. The noise
-figure is an estimate from .noise, since ngspice has no periodic noise
-analysis. Rows marked as the project's own come from the design review and
-are not in the specification's table.
+dd7ed1e on this machine (8 cores), which ran `signoff run` on
+`signoff/sinh_cell.toml` and on `signoff/damask_ramp.toml`. Both ended
+SIGNOFF PASS. The sinh cell is drawn and extracted in every bench of both;
+the bias, integrator, load, input hold and comparator are simulated from
+their hand-written netlists, with estimated wire loads. The model rows come
+from the Python model of errors and noise, fitted at each corner to that
+corner's block runs and checked against whole conversions in the same
+bench. The noise figure is an estimate from .noise, since ngspice has no
+periodic noise analysis. Rows marked as the project's own come from the
+design review and are not in the specification's table. The datasheet gives
+every row at every corner.
 
-| row | limit | result | bench, worst corner | cell | status |
-|---|---|---|---|---|---|
-| step_ratio (end step over centre step) | 3 to 12 | 5.14 to 6.06 | ramp, every corner | extracted | met |
-| step_ratio_extracted (sinh cell sign-off) | 3 to 12 | 5.14 to 6.06 | ramp of `signoff/sinh_cell.toml`, every corner | extracted | met |
-| missing_codes | 0 | 0 | ramp, every corner | extracted | met |
-| step_to_law (least step over the fitted law's) | at least 0.3 | 0.754 | ramp, ss_cold | extracted | met |
-| noise (ramp node and comparator, 100 Hz to 10 MHz) | at most 150 uV | 139.2 uV | noise, ss_cold | extracted | met |
-| centre_offset (input at the finest step less 0.4 V) | within ±8 mV at 3σ | −4.63 mV | centre, tt, 30 samples, hold in the path | extracted | met |
-| power (analog supply at 8 kS/s) | at most 12 uW | 4.89 uW | convert_tt, tt | extracted | met (also the 6 uW stretch) |
-| convert_typical (code less crossing count, nine inputs from 0.30 to 0.50 V) | at most 8 | 1 | convert_tt, tt | extracted | met |
-| convert_corners (0.30, 0.40, 0.50 V) | at most 8 | 1 | convert, every corner | extracted | met |
-| loop_margin (sinh cell's tail loops) | at least 45° | 49.8° | loop, ss_cold | extracted | met |
-| range_flags (project's own: flags raised inside 0.30 to 0.50 V) | 0 | 0 | convert and convert_tt, every corner | extracted | met |
-| done_strobe (project's own: code loads without one done strobe) | 0 | 0 | convert, every corner | extracted | met |
-| reach_low (project's own: input reach below 0.4 V) | at least 100 mV at 3σ | 151.2 mV | centre, tt, 30 samples | extracted | met |
-| reach_high (project's own: input reach above 0.4 V) | at least 100 mV at 3σ | 147.8 mV | centre, tt, 30 samples | extracted | met |
-| hold_kick (project's own: held input at the trip less before, 0.40 V) | within ±2 mV | 0.372 mV | hold, ff_hot | extracted | met |
-| hold_pedestal (project's own, 0.40 V) | within ±2 mV | −0.0069 mV | hold, ff_hot | extracted | met |
-| hold_pedestal_span (project's own, 0.50 less 0.30 V) | within ±0.12 mV | −0.016 mV | hold, ss_cold | extracted | met |
-| hold_droop (project's own, 100 mV across the open switch) | within ±0.12 mV | 0.082 mV | hold, ff_hot | extracted | met |
-| hold_settling (project's own, 100 and 200 mV steps) | within ±0.12 mV | −0.019 mV | hold, ss_cold | extracted | met |
-| comparator_delay (project's own, centre slope) | within ±0.15 us | 0.129 us | comparator, ss_cold | schematic | met |
-| comparator_headroom (project's own, tail at 0.52 V in) | at least 100 mV | 110.3 mV | comparator, ss_cold | schematic | met |
-| DRC, LVS, extraction of the sinh cell | no violation, match | no violation; 26 devices and 11 ports match; 216.6 fF of wiring | `signoff/sinh_cell.toml` | drawn | met |
-| latchup_ties, latchup_tie_distance (project's own, LU.b) | 0; at most 20 um | 0; 3.7 um | rules bench on the drawn cell | drawn | met |
-| wide_metal_spacing, port_labels (project's own) | 0; 0 | 0; 0 | rules bench on the drawn cell | drawn | met |
-| sndr, model_agreement | 20 dB, 1 local step | not measured | model (not built) | | listed in `signoff/pending` |
-| logic bench, flow slack, violations and power | see the specification | not measured | logic and flow (not built) | | listed in `signoff/pending` |
+| row | limit | result | bench, worst corner | status |
+|---|---|---|---|---|
+| step_ratio (end step over centre step) | 3 to 12 | 5.12 to 6.09 | ramp, every corner | met |
+| step_ratio_extracted (sinh cell sign-off) | 3 to 12 | 5.12 to 6.09 | ramp of `signoff/sinh_cell.toml` | met |
+| missing_codes | 0 | 0 | ramp, every corner | met |
+| step_to_law (least step over the fitted law's) | at least 0.3 | 0.798 | ramp, ss_cold | met |
+| noise (ramp node and comparator, 100 Hz to 10 MHz) | at most 150 uV | 133.3 uV | noise, ss_cold | met |
+| centre_offset (input at the finest step less 0.4 V) | within ±8 mV at 3σ | −4.33 mV | centre, tt, 30 samples | met |
+| power (analog supply at 8 kS/s) | at most 12 uW | 4.89 uW | convert_tt, tt | met |
+| power_stretch | at most 6 uW | 4.89 uW | convert_tt, tt | met |
+| convert_typical, convert_corners (code less crossing count) | at most 8 | 1 | convert_tt, convert | met |
+| loop_margin (sinh cell's tail loops) | at least 45° | 49.8° | loop, ss_cold | met |
+| sndr (coherent sine, −30 to −1 dBFS, two frequencies) | at least 20 dB | 20.12 dB | model, ss_cold (at −30 dBFS) | met |
+| sndr_stretch | at least 23 dB | 20.12 dB | model, ss_cold | missed (stretch, listed in `signoff/pending`) |
+| model_agreement (model's levels against the transistors') | at most 1 local step | 0.674 | model, ss_cold | met |
+| agreement_sides (project's own: levels latched on their far side) | 0 | 0 | model, every corner | met |
+| logic_bench (testbench and reset test) | 0 failures | 0 | logic | met |
+| flow_violations (routing, antenna, kit DRC) | 0 | 0 | flow | met |
+| setup_slack, hold_slack (slow and fast Liberty, 5% derate) | at least 0 | 4.618 ns, 0.103 ns | flow | met |
+| logic_power (routed logic at 4.096 MHz, typical Liberty) | at most 12 uW | 5.90 uW | flow | met |
+| total_power_uw goal (power plus logic_power) | at most 12 uW | 10.79 uW | goals | met |
+| range_flags, range_flags_typical (project's own) | 0 | 0 | convert, convert_tt | met |
+| done_strobe (project's own) | 0 | 0 | convert, every corner | met |
+| reach_low, reach_high (project's own, at 3σ) | at least 100 mV | 149.2 mV, 150.0 mV | centre, tt, 30 samples | met |
+| hold_kick (project's own, 0.40 V) | within ±2 mV | 0.372 mV | hold, ff_hot | met |
+| hold_pedestal, hold_pedestal_span (project's own) | ±2 mV; ±0.12 mV | −0.0069 mV; −0.0158 mV | hold, ff_hot; ss_cold | met |
+| hold_droop, hold_settling (project's own) | within ±0.12 mV | 0.0814 mV; −0.0189 mV | hold, ff_hot; ss_cold | met |
+| comparator_delay, comparator_headroom (project's own) | ±0.15 us; at least 100 mV | 0.129 us; 110.3 mV | comparator, ss_cold | met |
+| DRC, LVS, extraction of the sinh cell | no violation, match | met | `signoff/sinh_cell.toml` | met |
+| latchup_ties, latchup_tie_distance, wide_metal_spacing, port_labels (project's own) | 0; at most 20 um; 0; 0 | 0; 3.7 um; 0; 0 | rules bench on the drawn cell | met |
+
+The SNDR row is met with 0.12 dB to spare at ss_cold. At −30 dBFS a sine
+spans about eleven of the finest steps, so the figure moves by several
+tenths of a dB as the levels shift against it; the failure log keeps the
+runs. The [datasheet](doc/datasheet.rst) has the plots of the transfer
+curve, the steps, the noise spectrum and SNDR against amplitude.
 
 The sinh cell with its mirrors covers 118.0 by 31.55 um (3722.9 um²). Its
 exponential pairs are in common centroid with dummies, the PMOS output
@@ -83,32 +92,35 @@ Steps are finer near 0.4 V than at the ends of the range.
 
 | input (V) | 0.25 | 0.30 | 0.325 | 0.35 | 0.375 | 0.40 | 0.425 | 0.45 | 0.475 | 0.50 | 0.55 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| code | 7 | 28 | 42 | 61 | 88 | 128 | 169 | 196 | 214 | 228 | 248 |
+| code | 7 | 28 | 42 | 61 | 87 | 128 | 169 | 195 | 214 | 227 | 247 |
 
 The same run's benches took these times, each measured from its deck's
 writing to the end of its log while the sign-off ran its benches side by
 side on the 8 cores. The time-out is the bench's `minutes`, 30 where none is
 set; every bench took less than half of it. The whole of `.ci/run` took
-10 min 1 s.
+31 min 28 s, of which the planted faults took 16 min 14 s (the model fault
+reruns the model bench at every corner on two cores).
 
 | bench | runs | longest run | time-out |
 |---|---|---|---|
-| ramp (sinh cell sign-off) | 3 corners | 26 s | 30 min |
-| rules (sinh cell sign-off) | 1 | under 1 s | 30 min |
-| ramp | 3 corners | 32 s | 30 min |
-| noise | 3 corners | 19 s | 30 min |
-| centre | 30 samples at tt | 30 s | 30 min |
-| loop | 3 corners | 3 s | 30 min |
+| ramp (sinh cell sign-off) | 3 corners | 62 s | 30 min |
+| ramp | 3 corners | 59 s | 30 min |
+| noise | 3 corners | 17 s | 30 min |
+| centre | 30 samples at tt | 66 s | 30 min |
+| loop | 3 corners | 5 s | 30 min |
 | comparator | 3 corners | 8 s | 30 min |
-| hold | 3 corners | 128 s | 30 min |
-| convert | 3 corners | 167 s | 15 min |
-| convert_tt | tt | 405 s | 25 min |
+| hold | 3 corners | 129 s | 30 min |
+| convert | 3 corners | 184 s | 15 min |
+| convert_tt | tt | 449 s | 25 min |
+| model | 3 corners | 570 s | 30 min |
+| logic | 1 | 4 s | 30 min |
+| flow | 1 | 135 s | 30 min |
 
 Outside CI, `make crossings` runs each block's shortest bench and the centre
 bench at ss, 0 C, 1.08 V with passives best case and at ff, 70 C, 1.08 V
-with passives worst case. Every row is met there; the runs, a miss of the
-first among them and its mend are kept in the corners document, "Corners
-and crossings".
+with passives worst case. Every row is met there in its fourth run, on the
+design of commit dd7ed1e; the runs, the misses among them and their mends
+are kept in the corners document, "Corners and crossings".
 
 ## Use
 
@@ -118,6 +130,7 @@ From a clone:
 |---|---|
 | `make sim` | builds the control logic into an ngspice d_cosim model with Verilator and runs one whole conversion bench (0.30, 0.40 and 0.50 V) at typical |
 | `make logic` | runs the control logic's self-checking testbench and reset test in Icarus Verilog, in `build/logic/` |
+| `make flow` | runs the control logic through the kit's stock OpenROAD flow and prints its violations, slack and power, in `build/flow/` |
 | `make layout` | draws the sinh cell from the kit's PCells into `build/layout/sinh_cell.gds` (never committed) |
 | `make layout-png` | draws `doc/sinh_cell_layout.png` from that GDS |
 | `make test` | the test command: runs the measurement and layout-rule tests (pytest), then `signoff run` on `signoff/sinh_cell.toml` and on `signoff/damask_ramp.toml`, the whole sign-off |
@@ -148,4 +161,4 @@ parts not built yet.
 | `flow/` | the control logic's run through the kit's stock OpenROAD flow, with its timing, DRC and power (`flow/run.py`) |
 | `tests/` | pytest cases with known answers; `tests/cases/` holds the synthetic inputs, `tests/faults/` the planted faults |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
-| `doc/` | design review, failure log, corners document and the layout picture |
+| `doc/` | the datasheet, its generator `datasheet.py` and its generated plots and results table, the design review, the failure log, the corners document and the layout picture |
