@@ -163,10 +163,9 @@ def main():
     gates = {name for cell, name in instances if cell == "sg13g2_lgcp_1"}
     if gates != GATES:
         raise FlowError(f"clock gates in the routed netlist: {sorted(gates)}")
-    die = re.search(r"^DIEAREA \( (\d+) (\d+) \) \( (\d+) (\d+) \)",
-                    (results / "6_final.def").read_text(), re.MULTILINE)
-    units = re.search(r"^UNITS DISTANCE MICRONS (\d+)",
-                      (results / "6_final.def").read_text(), re.MULTILINE)
+    layout = (results / "6_final.def").read_text()
+    die = re.search(r"^DIEAREA \( (\d+) (\d+) \) \( (\d+) (\d+) \)", layout, re.MULTILINE)
+    units = re.search(r"^UNITS DISTANCE MICRONS (\d+)", layout, re.MULTILINE)
     if not die or not units:
         raise FlowError("no die area in 6_final.def")
     width = (int(die[3]) - int(die[1])) / int(units[1])
@@ -268,9 +267,7 @@ set_propagated_clock [all_clocks]
     if codes != TRIPS:
         raise FlowError(f"the routed netlist latched codes {codes}, not {TRIPS}")
 
-    # power at typical from that activity. OpenSTA adds an input pin's default
-    # internal power to its state-dependent tables, so each flop's clock pin
-    # counts twice and the figure errs high.
+    # power at typical from that activity, as OpenSTA reads the kit's Liberty
     text = tool(STA, "power", session + f"""\
 read_vcd -scope activity/dut activity.vcd
 report_activity_annotation -report_unannotated

@@ -12,11 +12,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from measure.convert import LOGIC_HIGH, RESET_COUNT, count_start, read_code, rising_edges
+from measure.convert import LOGIC_HIGH, READ_COUNT, RESET_COUNT, count_start, read_code, rising_edges
 from measure.ramp import COUNTS, PERIOD
 from measure.waveform import WaveformError, sample_at
 
-READ_COUNT = 320
 EDGE_SEARCH = (-8, COUNTS + 4)
 
 

@@ -16,9 +16,8 @@ import numpy as np
 
 from measure.waveform import WaveformError, bench_file, read_table, run_post, sample_at
 from model import law as sinh_law
+from model.converter import COUNTS, PERIOD
 
-COUNTS = 256
-PERIOD = 1 / 4.096e6
 END_WINDOW = 8
 
 

@@ -14,15 +14,17 @@ value at the middle of its count.
 """
 
 from dataclasses import dataclass
+from functools import cached_property
 
 import numpy as np
 
+from model import comparator as comparator_model
+from model import hold as hold_model
 from model.comparator import Comparator
 from model.hold import Hold
-from model.law import SinhLaw
+from model.law import COUNTS, SinhLaw
 
 PERIOD = 1 / 4.096e6
-COUNTS = 256
 FRAME_COUNTS = 512
 HOLD_OPENS = -10
 GRID_STEP = 1 / 64
@@ -42,6 +44,7 @@ class Converter:
         slope = self.law.slope(position) / PERIOD
         return ramp - self.comparator.excess(ramp, slope)
 
+    @cached_property
     def _grid(self):
         positions = np.arange(-GRID_MARGIN, COUNTS + GRID_MARGIN + GRID_STEP / 2, GRID_STEP)
         trips = self.trip_voltage(positions)
@@ -49,18 +52,20 @@ class Converter:
             raise ValueError("the trip voltage does not rise at every count position")
         return positions, trips
 
+    def _edge(self, held):
+        positions, trips = self._grid
+        return np.interp(held, trips, positions)
+
     def position(self, held):
         """Count position of the output edge for a held voltage, inside the grid's margin."""
-        positions, trips = self._grid()
+        _, trips = self._grid
         held = np.asarray(held, dtype=float)
         if np.any(held < trips[0]) or np.any(held > trips[-1]):
             raise ValueError(f"held input beyond the ramp's {GRID_MARGIN}-count margin")
-        return np.interp(held, trips, positions)
+        return self._edge(held)
 
     def code(self, held):
-        positions, trips = self._grid()
-        position = np.interp(held, trips, positions)
-        return np.clip(np.floor(position), 0, COUNTS - 1).astype(int)
+        return np.clip(np.floor(self._edge(held)), 0, COUNTS - 1).astype(int)
 
     def levels(self, counts=None):
         """Still inputs whose output edge falls at the start of each count (0 to 256)."""
@@ -84,8 +89,7 @@ class Converter:
         still = self.hold.held(sampled)
 
         # the input moves on while the switch is open; its leakage acts up to the trip
-        positions, trips = self._grid()
-        trip_at = starts + PERIOD * np.clip(np.interp(still, trips, positions), 0, COUNTS)
+        trip_at = starts + PERIOD * np.clip(self._edge(still), 0, COUNTS)
         fraction = np.linspace(0, 1, 65)
         instants = sampled_at[:, None] + (trip_at - sampled_at)[:, None] * fraction
         moved = signal(instants) - sampled[:, None]
@@ -103,5 +107,4 @@ class Converter:
 
 def ideal(law):
     """The law alone: no comparator delay, pedestal, kick, leakage or noise."""
-    return Converter(law=law, comparator=Comparator((0.0, 1.0), (1.0, 2.0), ((0.0, 0.0), (0.0, 0.0))),
-                     hold=Hold((0.0, 1.0), (0.0, 0.0)))
+    return Converter(law=law, comparator=comparator_model.constant(0.0), hold=hold_model.ideal())
