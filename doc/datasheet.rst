@@ -221,8 +221,8 @@ Results
 
 .. include:: datasheet_results.rst
 
-The SNDR row holds with 0.12 dB to spare at ss_cold, where the least figure
-falls at -30 dBFS. Such a sine spans about eleven of the finest steps, so the
+In that run the SNDR row holds with 0.12 dB to spare at ss_cold, where the
+least figure falls at -30 dBFS. Such a sine spans about eleven of the finest steps, so the
 figure moves by several tenths of a dB when the levels shift against it by
 a fraction of a step. The 23 dB stretch row is not met at any corner.
 
