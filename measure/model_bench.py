@@ -21,7 +21,7 @@ from measure.records import Record, RecordError
 from measure.waveform import WaveformError, read_named_table
 from model import comparator as comparator_model
 from model.converter import Converter
-from model.sine import sweep
+from model.sine import CENTRE_OFFSETS, SEEDS, sweep, worst
 
 ROOT = Path(__file__).resolve().parents[1]
 RAMP_START = 437.5e-6
@@ -166,12 +166,13 @@ def main():
             ("noise_uv", converter.noise * 1e6),
         ]
 
-        points = sweep(converter, reference)
-        worst = min(points, key=lambda point: point.sndr_db)
+        points = sweep(converter, reference, centre_offsets=CENTRE_OFFSETS, seeds=SEEDS)
         for frequency in sorted({point.frequency for point in points}):
-            least = min(point.sndr_db for point in points if point.frequency == frequency)
-            printed.append((f"sndr_{round(frequency):d}hz_db", least))
-        printed += [("sndr_worst_dbfs", worst.dbfs), ("sndr_db", worst.sndr_db)]
+            least = worst([point for point in points if point.frequency == frequency])
+            printed.append((f"sndr_{round(frequency):d}hz_db", least.sndr_db))
+        least = worst(points)
+        printed += [("sndr_worst_dbfs", least.dbfs), ("sndr_worst_centre_mv", least.centre_offset * 1e3),
+                    ("sndr_worst_seed", least.seed), ("sndr_db", least.sndr_db)]
 
         levels = converter.levels()
         placed = agreement.placements(levels, level_counts(converter, levels), MOVE)

@@ -3,7 +3,10 @@
 0 dBFS is a 100 mV amplitude about the reference. The sine is sampled
 where the hold opens and keeps moving through the conversion, and the
 codes are read back through the law. Two coherent frequencies are used,
-one near fs/64 and one near 0.45 fs, where the moving input matters most.
+one near fs/64 and one near 0.45 fs, where the moving input matters most. At -30 dBFS a sine spans about a
+dozen of the finest steps, so its SNDR moves by tenths of a dB with the
+sine's placement against the levels and with the noise draws; the sweep
+therefore takes the sine about several centres and several seeds.
 """
 
 from dataclasses import dataclass
@@ -20,6 +23,8 @@ AMPLITUDES_DBFS = (-30, -27, -24, -21, -18, -15, -12, -9, -6, -3, -1)
 TARGETS = (RATE / 64, 0.45 * RATE)
 PHASE = 0.3
 SEED = 1
+CENTRE_OFFSETS = (0.0, -1e-4, 1e-4, -2e-4, 2e-4, -3e-4, 3e-4)
+SEEDS = (1, 2, 3, 4, 5)
 
 
 @dataclass(frozen=True)
@@ -27,6 +32,8 @@ class Point:
     frequency: float
     dbfs: float
     sndr_db: float
+    centre_offset: float = 0.0
+    seed: int = SEED
 
 
 def frequencies(record=RECORD):
@@ -38,11 +45,20 @@ def sine(reference, dbfs, frequency):
     return lambda t: reference + amplitude * np.sin(2 * np.pi * frequency * np.asarray(t) + PHASE)
 
 
-def sweep(converter, reference, amplitudes=AMPLITUDES_DBFS, record=RECORD, seed=SEED):
+def sweep(converter, reference, amplitudes=AMPLITUDES_DBFS, record=RECORD, centre_offsets=(0.0,), seeds=(SEED,)):
     points = []
     for frequency in frequencies(record):
         for dbfs in amplitudes:
-            rng = np.random.default_rng(seed)
-            codes = converter.convert(sine(reference, dbfs, frequency), record, rng)
-            points.append(Point(frequency, dbfs, sndr_db(converter.reconstruct(codes), frequency, RATE)))
+            for offset in centre_offsets:
+                for seed in seeds:
+                    rng = np.random.default_rng(seed)
+                    codes = converter.convert(sine(reference + offset, dbfs, frequency), record, rng)
+                    sndr = sndr_db(converter.reconstruct(codes), frequency, RATE)
+                    points.append(Point(frequency, dbfs, sndr, offset, seed))
     return points
+
+
+def worst(points):
+    if not points:
+        raise ValueError("no SNDR points to judge")
+    return min(points, key=lambda point: point.sndr_db)

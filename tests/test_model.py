@@ -10,7 +10,7 @@ from model.comparator import Comparator, constant
 from model.converter import COUNTS, FRAME_COUNTS, HOLD_OPENS, PERIOD, Converter, ideal
 from model.hold import Hold
 from model.law import SinhLaw
-from model.sine import RATE, frequencies, sine, sweep
+from model.sine import RATE, Point, frequencies, sine, sweep, worst
 
 RECORD = 4096
 TT_LAW = SinhLaw(offset=0.3993, amplitude=0.02923, centre=127.53, scale=51.35)
@@ -107,6 +107,32 @@ def test_noise_adds_in_power():
     expected = 10 * math.log10(amplitude**2 / 2 / (sigma**2 + step**2 / 12))
     for point in sweep(converter, 0.4, amplitudes=(-6,), record=RECORD):
         assert point.sndr_db == pytest.approx(expected, abs=0.3)
+
+
+def test_sweep_covers_every_centre_and_seed():
+    converter = Converter(law=TT_LAW, comparator=constant(0.0), hold=Hold((0.0, 1.0), (0.0, 0.0)), noise=1e-4)
+    points = sweep(converter, 0.4, amplitudes=(-30,), record=RECORD, centre_offsets=(0.0, 3e-4), seeds=(1, 2))
+    assert len(points) == 2 * 2 * 2
+    assert {(point.centre_offset, point.seed) for point in points} == {(0.0, 1), (0.0, 2), (3e-4, 1), (3e-4, 2)}
+    same = [point.sndr_db for point in points if point.centre_offset == 0.0 and point.frequency == points[0].frequency]
+    assert same[0] != same[1]
+
+
+def test_sine_centre_moves_the_codes():
+    converter = ideal(uniform_law())
+    step = 0.2 / COUNTS
+    centred, moved = sweep(converter, 0.4, amplitudes=(-30,), record=RECORD, centre_offsets=(0.0, step / 4))[:2]
+    assert centred.centre_offset == 0.0 and moved.centre_offset == step / 4
+    assert abs(centred.sndr_db - moved.sndr_db) > 0.05
+
+
+def test_worst_point_is_the_least_in_either_order():
+    poor = Point(100.0, -30, 19.5, 1e-4, 3)
+    good = Point(100.0, -1, 40.0, 0.0, 1)
+    assert worst([poor, good]) is poor
+    assert worst([good, poor]) is poor
+    with pytest.raises(ValueError):
+        worst([])
 
 
 def test_noise_needs_a_seeded_generator():
