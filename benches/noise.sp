@@ -1,8 +1,8 @@
 noise: ramp node and comparator noise at mid-scale, with the sampled terms
-* the chain is frozen at mid-scale by the reset switch, and the comparator is
-* held at its trip point by a dc search with the input hold tracking; every
-* share is referred to the ramp, but kT/C of the hold, which sits at the
-* comparator's input already
+* the specification's sum in power: the ramp node's noise taken at the ramp
+* node, the comparator's own noise at its output over its low-frequency gain,
+* and the sampled terms; kT/C of the hold sits at the comparator's input
+* already, the other sampled terms are referred to the ramp by the centre gain
 * estimate from .noise: ngspice has no periodic noise analysis
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -34,16 +34,32 @@ xhold vdd 0 vin track vheld input_hold
 xcmp vdd 0 ib_cmp ramp vheld cmp comparator
 * ac current into the held node, to read the hold capacitance with the switch open
 ichold 0 vheld dc 0 ac 0
+* ac current into the integrator node, to read its capacitance at 1 GHz
+icint 0 vlin_int dc 0 ac 0
 
-* a second bias and integrator with the source steered into a sense source,
-* whose current noise is read through a noiseless transresistance of 1 ohm
+* comparator alone
+* a second comparator on its own bias copy, both inputs on fixed sources, so
+* its output carries its own noise and its bias's; the ramp side is set to the
+* trip point and the held side to the held input at the first comparator's trip
+iref_cmp vdd iref_cmp 100n
+xbias_cmp vdd 0 iref_cmp ib_int_cmp ib_p_cmp ib_n_cmp ib_cmp_alone vmid_cmp bias
+vib_int_cmp vdd ib_int_cmp 0.6
+vib_p_cmp ib_p_cmp 0 0.6
+vib_n_cmp ib_n_cmp 0 0.6
+vramp_fix ramp_fix 0 dc 0.4 ac 0
+vheld_fix held_fix 0 dc 0.4
+xcmp_alone vdd 0 ib_cmp_alone ramp_fix held_fix cmp_alone comparator
+
+* integrator source current
+* a bias copy and integrator with the source steered into a sense source at
+* the corner's V_MID, set from the operating point below; its current noise is
+* read through a noiseless transresistance of 1 ohm, and the fixed sense keeps
+* vmid's own noise from driving current through the integrating capacitor
 iref_src vdd iref_src 100n
 xbias_src vdd 0 iref_src ib_int_src ib_p_src ib_n_src ib_cmp_src vmid_src bias
 vib_p_src ib_p_src 0 0.6
 vib_n_src ib_n_src 0 0.6
 vib_cmp_src vdd ib_cmp_src 0.6
-* the sense returns to a fixed source, so vmid's own noise drives no current
-* through the integrating capacitor into the sense
 xint_src vdd 0 ib_int_src vmid_src src_on_src reset_src sink_on_src vlin_src integrator
 vsense vlin_src vfix_src 0
 vfix_src vfix_src 0 0.44
@@ -54,8 +70,6 @@ vsink_src_in sink_src_in 0 {vdd}
 xbuf_src_src src_on_src src_src_in vdd 0 sg13g2_inv_1
 xbuf_reset_src reset_src reset_src_in vdd 0 sg13g2_inv_1
 xbuf_sink_src sink_on_src sink_src_in vdd 0 sg13g2_inv_1
-* ac current into the integrator node, to read its capacitance at 1 GHz
-icint 0 vlin_int dc 0 ac 0
 
 .control
 set num_threads=1
@@ -65,8 +79,6 @@ optran 1 1 1 0 0 0
 op
 set vmid_v = $&v(vmid)
 set ramp_v = $&v(ramp)
-let source_a = abs(i(vsense))
-set source_current = $&source_a
 set supply_v = $&v(vdd)
 echo "vmid_v = $vmid_v"
 echo "ramp_centre_v = $ramp_v"
@@ -101,6 +113,7 @@ alter vvin dc = $trip_v
 op
 let rel = v(cmp) / v(vdd)
 set cmp_rel = $&rel
+set held_v = $&v(vheld)
 echo "trip_input_v = $trip_v"
 echo "cmp_at_trip_rel = $cmp_rel"
 if $cmp_rel < 0.1 | $cmp_rel > 0.9
@@ -108,16 +121,66 @@ if $cmp_rel < 0.1 | $cmp_rel > 0.9
   quit 1
 end
 
-* low-frequency gain of the whole comparator at its trip point
+* the lone comparator's trip on its ramp side, held side at the held input
+alter vheld_fix dc = $held_v
+let lo = $ramp_v - 20m
+let hi = $ramp_v + 20m
+dc vramp_fix $&lo $&hi 0.1m
+meas dc trip_alone when v(cmp_alone)=0.5*v(vdd) cross=1
+let lo = trip_alone - 0.2m
+let hi = trip_alone + 0.2m
+dc vramp_fix $&lo $&hi 1u
+meas dc trip_alone when v(cmp_alone)=0.5*v(vdd) cross=1
+let lo = trip_alone - 2u
+let hi = trip_alone + 2u
+dc vramp_fix $&lo $&hi 10n
+meas dc trip_alone when v(cmp_alone)=0.5*v(vdd) cross=1
+set trip_alone_v = $&trip_alone
+alter vramp_fix dc = $trip_alone_v
+
+* integrator sense at the corner's V_MID
+alter vfix_src dc = $vmid_v
+op
+let rel = v(cmp_alone) / v(vdd)
+set cmp_alone_rel = $&rel
+let source_a = abs(i(vsense))
+set source_current = $&source_a
+echo "comparator_trip_ramp_v = $trip_alone_v"
+echo "comparator_at_trip_rel = $cmp_alone_rel"
+echo "integrator_sense_v = $&v(vfix_src)"
+if $cmp_alone_rel < 0.1 | $cmp_alone_rel > 0.9
+  echo "noise: lone comparator not held at its trip point"
+  quit 1
+end
+let rel = v(cmp) / v(vdd)
+set cmp_rel = $&rel
+if $cmp_rel < 0.1 | $cmp_rel > 0.9
+  echo "noise: comparator left its trip point"
+  quit 1
+end
+
+* low-frequency gains at the trip points: the chain's from the input, the
+* lone comparator's from its ramp side
+alter vramp_fix ac = 1
 ac lin 1 100 100
 let g = mag(v(cmp))
+set gain_chain = $&g
+let gdb = db(g)
+set gain_chain_db = $&gdb
+let g = mag(v(cmp_alone))
 set gain_lf = $&g
 let gdb = db(g)
+echo "chain_gain_db = $gain_chain_db"
 echo "comparator_gain_db = $&gdb"
+if $gain_chain < 100
+  echo "noise: chain gain too low for a trip point"
+  quit 1
+end
 if $gain_lf < 100
   echo "noise: comparator gain too low for a trip point"
   quit 1
 end
+alter vramp_fix ac = 0
 
 * integrator node capacitance
 alter vvin ac = 0
@@ -130,18 +193,28 @@ echo "c_int_pf = $&c_pf"
 alter icint ac = 0
 alter vvin ac = 1
 
-* comparator output, input-referred by its gain: ramp node, input source and comparator
-noise v(cmp) vvin dec 20 100 10meg 1
-setplot previous
-print onoise_spectrum > noise_plot.txt
-setplot next
+* comparator, input-referred by its own gain
+alter vramp_fix ac = 1
+noise v(cmp_alone) vramp_fix dec 20 100 10meg 1
 let n = onoise_total / $gain_lf * 1e6
-set input_uv = $&n
+set comparator_uv = $&n
+setplot previous
+let comparator_density = onoise_spectrum / $gain_lf
+set comparator_plot = $curplot
+alter vramp_fix ac = 0
 
-* ramp node alone
+* ramp node
 noise v(ramp) vvin dec 20 100 10meg 1
 let n = onoise_total * 1e6
 set ramp_uv = $&n
+setplot previous
+let comparator_density = {$comparator_plot}.comparator_density
+if length(comparator_density) <> length(onoise_spectrum)
+  echo "noise: ramp and comparator spectra on different grids"
+  quit 1
+end
+let onoise_spectrum = sqrt(onoise_spectrum^2 + comparator_density^2)
+print onoise_spectrum > noise_plot.txt
 
 * vmid, sampled onto the integrator when reset opens: the pairs see live vmid
 * 66.4 us later at the centre count, so the variance is that of the held value
@@ -155,10 +228,10 @@ let held = 4 * sin(pi * fm * 66.4e-6)^2
 let n = sqrt(mean(band * held) * length(band)) * $gain_centre * 1e6
 set vmid_uv = $&n
 
-* kT/C of the integrator and its accumulated current noise over 65 us
-* integrator source current, thermal and flicker, integrated on the capacitor
-* from the end of reset to the centre count: charge variance is the current
-* spectrum through the window sin^2(pi f T)/(pi f)^2 with T = 65 us
+* integrator source current
+* thermal and flicker, integrated on the capacitor from the end of reset to
+* the centre count: charge variance is the current spectrum through the
+* window sin^2(pi f T)/(pi f)^2 with T = 65 us
 if $source_current < 15e-9 | $source_current > 30e-9
   echo "noise: integrator source current off, operating point not trusted"
   quit 1
@@ -189,10 +262,11 @@ echo "c_hold_pf = $&c_pf"
 let kelvin = @rvin[temp] + 273.15
 let ktc = sqrt(1.380649e-23 * kelvin / $c_int) * $gain_centre * 1e6
 let kt_hold = sqrt(1.380649e-23 * kelvin / $c_hold) * 1e6
-let comparator = sqrt($input_uv^2 - $ramp_uv^2)
-let total = sqrt($input_uv^2 + $vmid_uv^2 + ktc^2 + $integ_uv^2 + kt_hold^2)
+
+* power sum
+let total = sqrt($ramp_uv^2 + $comparator_uv^2 + $vmid_uv^2 + ktc^2 + $integ_uv^2 + kt_hold^2)
 echo "ramp_uv = $ramp_uv"
-echo "comparator_uv = $&comparator"
+echo "comparator_uv = $comparator_uv"
 echo "vmid_uv = $vmid_uv"
 echo "ktc_uv = $&ktc"
 echo "integrator_uv = $integ_uv"

@@ -241,13 +241,8 @@ def read_spectrum(path):
 
 
 def read_noise(signoff, corner):
-    folder = run_folder(signoff, "noise", corner)
-    frequency, density = read_spectrum(folder / "noise_plot.txt")
-    try:
-        gain_db = Record(folder / "run.log")["comparator_gain_db"]
-    except RecordError as error:
-        raise DatasheetError(str(error)) from None
-    return frequency, density / 10 ** (gain_db / 20)
+    """The noise bench's spectrum, which it prints already referred to the comparator's input."""
+    return read_spectrum(run_folder(signoff, "noise", corner) / "noise_plot.txt")
 
 
 def read_codes(signoff, bench, corner):

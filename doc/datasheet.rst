@@ -250,10 +250,11 @@ Every plot is drawn from the same sign-off run as the results table.
    :width: 100%
 
    Input-referred noise density at each corner from the noise bench, with
-   the ramp chain frozen at mid-scale and the comparator held at its trip
-   point. It is the .noise density at the comparator's output divided by the
-   comparator's low-frequency gain, so above the comparator's bandwidth it
-   falls with the gain. The sampled terms of the noise row (V_MID, kT/C of
+   the ramp chain frozen at mid-scale. It is the power sum of the ramp
+   node's .noise density and the comparator's own, taken at the output of a
+   second comparator held at its trip point by fixed sources on both inputs
+   and divided by its low-frequency gain. The comparator's part falls with
+   its gain above its bandwidth. The sampled terms of the noise row (V_MID, kT/C of
    the integrator and the hold, and the integrator's current noise) are
    added to it as totals and do not appear here. ngspice has no periodic
    noise analysis, so the spectrum is an estimate from .noise.

@@ -36,11 +36,11 @@ def test_spectrum_is_read_across_pages(tmp_path):
     assert read_density == pytest.approx(density, rel=1e-9)
 
 
-def test_noise_is_referred_by_the_gain(tmp_path):
+def test_noise_is_taken_as_printed(tmp_path):
     folder = tmp_path / "spec" / "noise" / "tt"
     folder.mkdir(parents=True)
     frequency = decades()
-    (folder / "noise_plot.txt").write_text(ngspice_print(frequency, np.full(frequency.size, 2e-3)))
+    (folder / "noise_plot.txt").write_text(ngspice_print(frequency, np.full(frequency.size, 2e-6)))
     (folder / "run.log").write_text("comparator_gain_db = 60\n")
     _, density = datasheet.read_noise(tmp_path, "tt")
     assert density == pytest.approx(np.full(frequency.size, 2e-6), rel=1e-9)
