@@ -28,6 +28,12 @@ module conversion_control (
   localparam logic [8:0] LOAD_COUNT   = 9'd258;
   localparam logic [8:0] SYNC_FIRST   = 9'd509;
 
+  // the ramp chain settles over the first conversions after reset (at
+  // ss_cold from power-up the first ramp clamps and the third still crosses
+  // a quarter count late), so three are discarded
+  localparam int DISCARDED = 3;
+  localparam int SEEN_BITS = $clog2(DISCARDED + 2);
+
   logic       reset_hold;
   logic       reset_n;
   logic [8:0] count;
@@ -49,6 +55,7 @@ module conversion_control (
   logic       window_start;
   logic       in_window;
   logic       armed;
+  logic [SEEN_BITS - 1:0] ramps_seen;
   logic       found;
   logic       below_window;
   logic [7:0] trip_code;
@@ -152,7 +159,7 @@ module conversion_control (
     end
   end
 
-  // a code is stored only after a whole ramp has been seen since reset
+  // a code is stored only from the first whole ramp after the discarded ones
   assign flag_enable = load || done || (window_start && !armed);
 
   clock_gate flag_gate (
@@ -163,10 +170,12 @@ module conversion_control (
 
   always_ff @(posedge flag_clk or negedge reset_n) begin
     if (!reset_n)
-      armed <= 1'b0;
-    else
-      armed <= armed || window_start;
+      ramps_seen <= '0;
+    else if (window_start && !armed)
+      ramps_seen <= ramps_seen + 1'b1;
   end
+
+  assign armed = ramps_seen > SEEN_BITS'(DISCARDED);
 
   assign load = armed && count == LOAD_COUNT;
 

@@ -13,6 +13,7 @@ module conversion_control_tb;
   localparam int PREDISCHARGE_FIRST = 368;
   localparam int PREROLL_FIRST      = 502;
   localparam int LOAD_COUNT         = 258;
+  localparam int DISCARDED          = 3;
 
   `include "harness.svh"
 
@@ -25,7 +26,7 @@ module conversion_control_tb;
   int         release_edges;
   int         count;
   bit         cmp_last;
-  bit         ramp_ended;
+  int         ramps_ended;
   bit         trip_found;
   bit         trip_below;
   int         trip_code;
@@ -42,7 +43,7 @@ module conversion_control_tb;
     release_edges = 0;
     count         = RESET_FIRST;
     cmp_last      = 1'b0;
-    ramp_ended    = 1'b0;
+    ramps_ended   = 0;
     trip_found    = 1'b0;
     trip_below    = 1'b0;
     trip_code     = 0;
@@ -68,11 +69,11 @@ module conversion_control_tb;
       trip_found = 1'b1;
       trip_code  = count;
     end
-    if (count == RAMP_LAST)
-      ramp_ended = 1'b1;
+    if (count == RAMP_LAST && ramps_ended <= DISCARDED)
+      ramps_ended++;
 
-    // code load
-    if (count == LOAD_COUNT && ramp_ended) begin
+    // code load, from the first whole ramp after the discarded ones
+    if (count == LOAD_COUNT && ramps_ended > DISCARDED) begin
       expect_code  = trip_found ? 8'(trip_code) : 8'd255;
       expect_valid = 1'b1;
       expect_under = trip_below;
@@ -194,7 +195,7 @@ module conversion_control_tb;
 
   // the load that ends the conversion under way, checked against the plan
   task automatic expect_load(input int want_code, input bit want_under, input bit want_over);
-    do @(model_tick); while (!(running && ramp_ended && count == LOAD_COUNT + 1));
+    do @(model_tick); while (!(running && ramps_ended > DISCARDED && count == LOAD_COUNT + 1));
     #(0.25 * PERIOD);
     check_code(code, 8'(want_code));
     check("valid", valid, 1'b1);
@@ -221,6 +222,18 @@ module conversion_control_tb;
     #(release_at * PERIOD) rst = 1'b0;
   endtask
 
+  // the conversions after reset that load nothing; returns in the count after
+  // the last one's load count, with the frame whose ramp loads under way
+  task automatic expect_discarded();
+    for (int skipped = 0; skipped < DISCARDED; skipped++) begin
+      wait_count(RAMP_LAST);
+      wait_count(LOAD_COUNT + 1);
+      #(0.25 * PERIOD);
+      check("valid", valid, 1'b0);
+      check("done", done, 1'b0);
+    end
+  endtask
+
   task automatic begin_case(input string name);
     case_name = name;
   endtask
@@ -231,7 +244,18 @@ module conversion_control_tb;
     repeat (4) @(posedge clk);
     #(0.6 * PERIOD) rst = 1'b0;
 
-    // first conversion after reset: valid stays low until its load
+    // conversions after reset load nothing, whatever the comparator does,
+    // and valid stays low until the first load after them
+    begin_case("discarded_after_reset");
+    for (int skipped = 0; skipped < DISCARDED; skipped++) begin
+      drive_at(60 + skipped, 1'b1);
+      drive_at(257, 1'b0);
+      wait_count(LOAD_COUNT + 1);
+      #(0.25 * PERIOD);
+      check_code(code, 8'd0);
+      check("valid", valid, 1'b0);
+      check("done", done, 1'b0);
+    end
     begin_case("first_after_reset");
     drive_at(120, 1'b1);
     drive_at(257, 1'b0);
@@ -383,6 +407,7 @@ module conversion_control_tb;
     begin_case("reset_mid_ramp");
     drive_at(60, 1'b1);
     reset_at(100, 0.3, 3, 0.7);
+    expect_discarded();
     drive_at(300, 1'b0);
     drive_at(150, 1'b1);
     drive_at(257, 1'b0);
@@ -390,6 +415,7 @@ module conversion_control_tb;
 
     begin_case("reset_in_reset_phase");
     reset_at(300, 0.6, 2, 0.2);
+    expect_discarded();
     drive_at(290, 1'b0);
     drive_at(10, 1'b1);
     drive_at(257, 1'b0);
@@ -397,12 +423,14 @@ module conversion_control_tb;
 
     begin_case("reset_in_predischarge");
     reset_at(420, 0.45, 5, 0.9);
+    expect_discarded();
     drive_at(245, 1'b1);
     drive_at(257, 1'b0);
     expect_load(245, 0, 0);
 
     begin_case("reset_in_preroll");
     reset_at(506, 0.1, 1, 0.55);
+    expect_discarded();
     drive_at(300, 1'b1);
     drive_at(400, 1'b0);
     drive_at(128, 1'b1);
@@ -412,6 +440,7 @@ module conversion_control_tb;
     begin_case("reset_at_window_start");
     drive_at(0, 1'b1);
     reset_at(1, 0.6, 2, 0.4);
+    expect_discarded();
     drive_at(280, 1'b0);
     drive_at(201, 1'b1);
     drive_at(257, 1'b0);
@@ -422,6 +451,7 @@ module conversion_control_tb;
     drive_at(33, 1'b1);
     drive_at(256, 1'b0);
     reset_at(LOAD_COUNT, 0.7, 2, 0.35);
+    expect_discarded();
     drive_at(180, 1'b1);
     drive_at(257, 1'b0);
     expect_load(180, 0, 0);
@@ -432,6 +462,7 @@ module conversion_control_tb;
     drive_at(257, 1'b0);
     expect_load(70, 0, 0);
     reset_now(0.2, 2, 0.45);
+    expect_discarded();
     drive_at(95, 1'b1);
     drive_at(257, 1'b0);
     expect_load(95, 0, 0);
@@ -439,6 +470,7 @@ module conversion_control_tb;
     // a short rst pulse between two clock edges
     begin_case("reset_pulse");
     reset_at(200, 0.3, 0, 0.3);
+    expect_discarded();
     drive_at(225, 1'b1);
     drive_at(257, 1'b0);
     expect_load(225, 0, 0);
@@ -446,10 +478,30 @@ module conversion_control_tb;
     // rst held over several frames with the comparator toggling
     begin_case("reset_held");
     reset_at(150, 0.4, 3 * COUNTS + 40, 0.6);
+    expect_discarded();
     drive_at(300, 1'b0);
     drive_at(111, 1'b1);
     drive_at(257, 1'b0);
     expect_load(111, 0, 0);
+
+    // a reset among the discarded conversions starts their count again
+    begin_case("reset_restarts_discard");
+    reset_at(330, 0.5, 2, 0.5);
+    for (int skipped = 0; skipped < DISCARDED - 1; skipped++) begin
+      drive_at(90, 1'b1);
+      drive_at(257, 1'b0);
+      wait_count(LOAD_COUNT + 1);
+      #(0.25 * PERIOD);
+      check("valid", valid, 1'b0);
+      check("done", done, 1'b0);
+    end
+    drive_at(90, 1'b1);
+    reset_at(140, 0.5, 2, 0.5);
+    expect_discarded();
+    drive_at(300, 1'b0);
+    drive_at(66, 1'b1);
+    drive_at(257, 1'b0);
+    expect_load(66, 0, 0);
 
     // free running again after the resets
     begin_case("after_resets");

@@ -6,6 +6,12 @@ module reset_test;
   localparam int  COUNTS           = 512;
   localparam int  PRINT_LIMIT      = 30;
   localparam int  RELEASED_PERIODS = 100;
+  localparam int  DISCARDED        = 3;
+
+  // rising edges from rst's release to the first code load: two through the
+  // synchroniser, counts 256 to 511, then the discarded frames and the first
+  // ramp up to the end of count 258
+  localparam int  FIRST_LOAD_EDGE  = 2 + 256 + DISCARDED * COUNTS + 259;
 
   `include "harness.svh"
 
@@ -19,6 +25,8 @@ module reset_test;
   int    checks     = 0;
   int    failures   = 0;
   int    loads      = 0;
+  int    released   = -1;
+  int    first_loads = 0;
 
   task automatic fail(input string message);
     failures++;
@@ -61,6 +69,27 @@ module reset_test;
         loads++;
     end
 
+  // no valid code or done strobe before the first load after a release, and
+  // both at exactly that load
+  always @(posedge clk)
+    if (released >= 0)
+      released++;
+
+  always @(negedge clk)
+    if (released >= 0 && !rst) begin
+      if (released < FIRST_LOAD_EDGE) begin
+        expect_low("valid", valid);
+        expect_low("done", done);
+      end else if (released == FIRST_LOAD_EDGE) begin
+        checks++;
+        if (valid !== 1'b1 || done !== 1'b1)
+          fail($sformatf("valid %b and done %b at the first load, %0d edges after release, expected 1 and 1",
+                         valid, done, FIRST_LOAD_EDGE));
+        else
+          first_loads++;
+      end
+    end
+
   // comparator edges at fixed-seed random instants, between clock edges
   int unsigned seed = 32'd7211;
 
@@ -78,6 +107,7 @@ module reset_test;
     step = name;
     rst = 1'b1;
     in_reset = 1'b1;
+    released = -1;
     armed = 1'b1;
     #1;
     checks++;
@@ -88,6 +118,7 @@ module reset_test;
     #(0.3 * PERIOD);
     rst = 1'b0;
     in_reset = 1'b0;
+    released = 0;
     hold_edges = 2 * RELEASED_PERIODS;
     step = {name, "_released"};
   endtask
@@ -97,17 +128,23 @@ module reset_test;
     repeat (3) @(posedge clk);
     #(0.4 * PERIOD);
     apply_reset("first_reset", 4);
-    repeat (3 * COUNTS) @(posedge clk);
+    repeat (FIRST_LOAD_EDGE + COUNTS) @(posedge clk);
 
-    // reset again in the middle of a frame
+    // reset again in the middle of a frame, and once more among the
+    // discarded conversions, which starts their count again
     #(0.6 * PERIOD);
     apply_reset("second_reset", 2);
-    repeat (2 * COUNTS) @(posedge clk);
+    repeat (FIRST_LOAD_EDGE - COUNTS - 100) @(posedge clk);
+    #(0.2 * PERIOD);
+    apply_reset("reset_in_discard", 3);
+    repeat (FIRST_LOAD_EDGE + 2 * COUNTS) @(posedge clk);
 
-    if (loads == 0) begin
-      checks++;
+    checks++;
+    if (loads == 0)
       fail("no code was loaded after reset");
-    end
+    checks++;
+    if (first_loads != 2)
+      fail($sformatf("%0d releases loaded their first code on time, expected 2", first_loads));
 
     $display("checks = %0d", checks);
     $display("loads = %0d", loads);
