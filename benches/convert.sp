@@ -1,15 +1,17 @@
 convert: whole converter at both range ends and mid-scale
 * inputs 0.30, 0.40 and 0.50 V
 * written by benches/make_convert_decks.py
-* the supply ramps from zero and rst is held until 80 us, while vmid charges
-* its 20 pF; count 0 of the first conversion then begins at clock edge 585
-* (142.8 us), and the input steps 40 us before each ramp, while the hold tracks
+* the supply ramps from zero over 10 us and rst is released at 10 us;
+* count 0 of the first conversion then begins at clock edge 298
+* (72.8 us), and the input steps 40 us before each ramp, while the hold tracks
+* the logic loads no code from the first 3 conversions after reset, and the power
+* is taken from the second conversion after them
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .model conversion_logic d_cosim simulation="$ROOT/build/cosim/conversion_cosim.so" delay=1p
 .include spice/damask_ramp.sp
 
-vdd vdd 0 pwl(0 0 10u {vdd})
+vdd vdd 0 pwl(0 0 10.0000u {vdd})
 vvref vref 0 {vref}
 iref vdd iref 100n
 * the clock is a smooth 4.096 MHz square with real edges (10 to 90 % in
@@ -17,8 +19,8 @@ iref vdd iref 100n
 * source's corners are breakpoints, each restarting the time step from its
 * smallest, and held about three quarters of all time points
 bclk clk_in 0 v = {vdd} / 2 * (1 + tanh(60 * sin(2 * pi * 4.096e6 * time - 0.0115)))
-vrst rst_in 0 pwl(0 0 1u {vdd} 80.0000u {vdd} 80.0010u 0)
-vsig sig 0 pwl(0 0.3 227.8223u 0.3 227.9223u 0.4 352.8223u 0.4 352.9223u 0.5)
+vrst rst_in 0 pwl(0 0 10.0000u {vdd} 10.0010u 0)
+vsig sig 0 pwl(0 0.3 532.7539u 0.3 532.8539u 0.4 657.7539u 0.4 657.8539u 0.5)
 rsig sig vin_cmp 1k
 
 xadc vdd 0 iref vref vin_cmp clk_in rst_in
@@ -34,9 +36,9 @@ xadc vdd 0 iref vref vin_cmp clk_in rst_in
 .control
 set num_threads=1
 save v(xadc.ramp) v(vin_cmp) v(xadc.reset_drv) v(valid) v(underrange) v(overrange) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdd) v(vdd)
-tran 30.517578125n 474.9473u
-meas tran supply_a avg i(vdd) from=267.8223u to=392.8223u
-meas tran supply_v find v(vdd) at=267.8223u
+tran 30.517578125n 779.8789u
+meas tran supply_a avg i(vdd) from=572.7539u to=697.7539u
+meas tran supply_v find v(vdd) at=572.7539u
 let power = -supply_a * supply_v * 1e6
 echo "power_uw = $&power"
 linearize

@@ -1,10 +1,14 @@
-"""Writes convert_tt.sp and convert.sp, whose input steps follow the conversion timing."""
+"""Writes convert_tt.sp, convert.sp and first_code.sp, whose input steps follow the conversion timing."""
 
 from pathlib import Path
 
+import math
+
 PERIOD = 1 / 4.096e6
 RELEASE = 80e-6
-FIRST_COUNT0 = 585 * PERIOD
+SUPPLY_RISE = 10e-6
+DISCARDED = 3
+FIRST_CODE_CONVERSIONS = DISCARDED + 3
 FRAME = 512 * PERIOD
 SETTLE = 40e-6
 MOVE_BEFORE = 1e-6
@@ -18,14 +22,19 @@ def us(seconds):
     return f"{seconds * 1e6:.4f}u"
 
 
-def input_steps(levels, moves=None):
+def first_count0(release):
+    """Count 0 of the first conversion: rst passes two synchroniser flops, then the count runs on from 256."""
+    return (math.ceil(release / PERIOD) + 1 + 256) * PERIOD
+
+
+def input_steps(levels, moves=None, release=RELEASE):
     """Each level is set while the hold tracks; a move, where given, comes once the hold has opened."""
     moves = moves or [0.0] * len(levels)
     points = [f"0 {levels[0]}"]
     last = levels[0]
     for index, (level, move) in enumerate(zip(levels, moves)):
-        count0 = FIRST_COUNT0 + FRAME * index
-        if index:
+        count0 = first_count0(release) + FRAME * index
+        if index and level != last:
             step = count0 - SETTLE
             points.append(f"{us(step)} {last} {us(step + 100e-9)} {level}")
             last = level
@@ -36,23 +45,35 @@ def input_steps(levels, moves=None):
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(title, note, levels, moves=None, probes=()):
+def deck(title, note, levels, moves=None, probes=(), release=RELEASE, discarded=0):
+    """The first `discarded` levels are converted while the logic loads nothing, and the power is taken after them."""
     conversions = len(levels)
-    stop = FIRST_COUNT0 + FRAME * (conversions - 1) + 320 * PERIOD + 4e-6
-    power_from = FIRST_COUNT0 + FRAME
-    power_to = FIRST_COUNT0 + FRAME * (conversions - 1)
+    count0 = first_count0(release)
+    stop = count0 + FRAME * (conversions - 1) + 320 * PERIOD + 4e-6
+    power_from = count0 + FRAME * (discarded + 1)
+    power_to = count0 + FRAME * (conversions - 1)
+    if release > SUPPLY_RISE:
+        reset_line = f"pwl(0 0 1u {{vdd}} {us(release)} {{vdd}} {us(release + 1e-9)} 0)"
+    else:
+        reset_line = f"pwl(0 0 {us(release)} {{vdd}} {us(release + 1e-9)} 0)"
+    discard_note = ""
+    if discarded:
+        discard_note = (
+            f"\n* the logic loads no code from the first {discarded} conversions after reset, and the power"
+            "\n* is taken from the second conversion after them"
+        )
     return f"""{title}
 * {note}
 * written by benches/make_convert_decks.py
-* the supply ramps from zero and rst is held until 80 us, while vmid charges
-* its 20 pF; count 0 of the first conversion then begins at clock edge 585
-* (142.8 us), and the input steps 40 us before each ramp, while the hold tracks
+* the supply ramps from zero over {SUPPLY_RISE * 1e6:.0f} us and rst is released at {release * 1e6:.0f} us;
+* count 0 of the first conversion then begins at clock edge {round(count0 / PERIOD)}
+* ({count0 * 1e6:.1f} us), and the input steps 40 us before each ramp, while the hold tracks{discard_note}
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .model conversion_logic d_cosim simulation="$ROOT/build/cosim/conversion_cosim.so" delay=1p
 .include spice/damask_ramp.sp
 
-vdd vdd 0 pwl(0 0 10u {{vdd}})
+vdd vdd 0 pwl(0 0 {us(SUPPLY_RISE)} {{vdd}})
 vvref vref 0 {{vref}}
 iref vdd iref 100n
 * the clock is a smooth 4.096 MHz square with real edges (10 to 90 % in
@@ -60,8 +81,8 @@ iref vdd iref 100n
 * source's corners are breakpoints, each restarting the time step from its
 * smallest, and held about three quarters of all time points
 bclk clk_in 0 v = {{vdd}} / 2 * (1 + tanh(60 * sin(2 * pi * 4.096e6 * time - 0.0115)))
-vrst rst_in 0 pwl(0 0 1u {{vdd}} {us(RELEASE)} {{vdd}} {us(RELEASE + 1e-9)} 0)
-vsig sig 0 {input_steps(levels, moves)}
+vrst rst_in 0 {reset_line}
+vsig sig 0 {input_steps(levels, moves, release)}
 rsig sig vin_cmp 1k
 
 xadc vdd 0 iref vref vin_cmp clk_in rst_in
@@ -98,9 +119,26 @@ if __name__ == "__main__":
         deck(
             "convert_tt: whole converter, nine inputs across the range and two beyond",
             "the nine inputs from 0.30 to 0.50 V are judged; 0.25 and 0.55 V record the out-of-range codes and flags",
-            TT_INPUTS,
+            [TT_INPUTS[0]] * DISCARDED + TT_INPUTS,
+            release=SUPPLY_RISE,
+            discarded=DISCARDED,
         )
     )
     (HERE / "convert.sp").write_text(
-        deck("convert: whole converter at both range ends and mid-scale", "inputs 0.30, 0.40 and 0.50 V", CORNER_INPUTS)
+        deck(
+            "convert: whole converter at both range ends and mid-scale",
+            "inputs 0.30, 0.40 and 0.50 V",
+            [CORNER_INPUTS[0]] * DISCARDED + CORNER_INPUTS,
+            release=SUPPLY_RISE,
+            discarded=DISCARDED,
+        )
+    )
+    (HERE / "first_code.sp").write_text(
+        deck(
+            "first_code: whole converter from power-up, rst released as the supply settles",
+            "input held at 0.40 V; every conversion from the first after reset is recorded",
+            [0.400] * FIRST_CODE_CONVERSIONS,
+            release=SUPPLY_RISE,
+            discarded=DISCARDED,
+        )
     )

@@ -142,11 +142,50 @@ def report(results, low=0.30, high=0.50):
     return figures
 
 
+def first_code_report(results, discarded):
+    """Figures of a run from reset with a still input: every valid code against the settled one.
+
+    The settled code is the last conversion's, and the last two must agree.
+    The first `discarded` conversions must load nothing and strobe nothing,
+    and every later one must load its code with one strobe.
+    """
+    if len(results) < discarded + 2:
+        raise WaveformError(f"{len(results)} whole conversions in the record, at least {discarded + 2} needed")
+    figures = []
+    for index, item in enumerate(results, start=1):
+        figures += [(f"code_{index}", item.code), (f"crossing_{index}", item.crossing), (f"valid_{index}", int(item.valid))]
+
+    last, before = results[-1], results[-2]
+    if not (last.valid and before.valid):
+        raise WaveformError("the last two conversions are not both valid, so no settled code is defined")
+    if last.code != before.code:
+        raise WaveformError(f"the last two codes differ ({before.code} and {last.code}), the run has not settled")
+
+    valid = [item for item in results if item.valid]
+    first_valid = next(index for index, item in enumerate(results) if item.valid)
+    off_plan = [
+        item for index, item in enumerate(results)
+        if (item.valid, item.strobes) != ((False, 0) if index < discarded else (True, 1))
+    ]
+    figures += [
+        ("settled_code", last.code),
+        ("settled_crossing", last.crossing),
+        ("discarded_conversions", first_valid),
+        ("discard_errors", len(off_plan)),
+        ("first_code_error", max(abs(item.code - last.code) for item in valid)),
+    ]
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="code errors of whole conversions")
     parser.add_argument("table", help="wrdata table with wr_singlescale and wr_vecnames")
     parser.add_argument("--conversions", type=int, required=True, help="whole conversions expected")
     parser.add_argument("--clock-origin", type=float, default=0.0, help="time of a rising clock edge, s")
+    parser.add_argument("--discarded", type=int, default=0,
+                        help="conversions after reset from which the logic loads no code")
+    parser.add_argument("--first-code", action="store_true",
+                        help="a run from reset with a still input: valid codes against the settled code")
     args = parser.parse_args(argv)
 
     def measure():
@@ -154,7 +193,9 @@ def main(argv=None):
         results = conversions(table, origin=args.clock_origin)
         if len(results) != args.conversions:
             raise WaveformError(f"{len(results)} whole conversions in the record, expected {args.conversions}")
-        return report(results)
+        if args.first_code:
+            return first_code_report(results, args.discarded)
+        return report(results[args.discarded:])
 
     return run_post("convert", measure)
 

@@ -77,6 +77,20 @@ def test_table_round_trip_and_count(tmp_path, capsys):
     assert convert.main([str(path), "--conversions", "4"]) == 1
 
 
+def test_discarded_conversions_are_not_judged(tmp_path, capsys):
+    inputs = [0.3, 0.3, 0.3, 0.4, 0.5]
+    codes = [0, 0, crossing_of(0.3), crossing_of(0.4), crossing_of(0.5) + 2]
+    path = tmp_path / "record.txt"
+    write_named_table(path, conversion_record(inputs, codes, loaded=[False, False, True, True, True]))
+    assert convert.main([str(path), "--conversions", "5", "--discarded", "2"]) == 0
+    out = capsys.readouterr().out
+    assert "code_error = 2" in out
+    assert "invalid_conversions = 0" in out
+    assert "done_missed = 0" in out
+    # a judged conversion that loaded nothing has no code error
+    assert convert.main([str(path), "--conversions", "5", "--discarded", "1"]) == 1
+
+
 def test_missing_column_fails(tmp_path):
     columns = conversion_record([0.4], [crossing_of(0.4)])
     del columns["valid"]
@@ -91,3 +105,88 @@ def test_truncated_record_fails(tmp_path):
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
     assert convert.main([str(path), "--conversions", "2"]) == 1
+
+
+# runs from reset with a still input
+
+SETTLED = 129
+
+
+def first_code_run(codes, loaded, strobes=True):
+    inputs = [0.4] * len(codes)
+    return run(conversion_record(inputs, codes, loaded=loaded, strobes=strobes))
+
+
+def test_first_code_figures():
+    results = first_code_run([255, 133, 131, 130, SETTLED, SETTLED], [False, False, True, True, True, True])
+    figures = dict(convert.first_code_report(results, discarded=2))
+    assert figures["settled_code"] == SETTLED
+    assert figures["discarded_conversions"] == 2
+    assert figures["discard_errors"] == 0
+    assert figures["first_code_error"] == 2
+    assert [figures[f"valid_{index}"] for index in range(1, 7)] == [0, 0, 1, 1, 1, 1]
+
+
+@pytest.mark.parametrize("early", [(SETTLED - 3, SETTLED + 1), (SETTLED + 1, SETTLED - 3)])
+def test_first_code_error_is_the_largest_in_either_order(early):
+    results = first_code_run([*early, SETTLED, SETTLED], [True] * 4)
+    assert dict(convert.first_code_report(results, discarded=0))["first_code_error"] == 3
+
+
+def test_code_before_the_discard_ends_is_counted():
+    results = first_code_run([200, 131, SETTLED, SETTLED], [False, True, True, True])
+    figures = dict(convert.first_code_report(results, discarded=2))
+    assert figures["discarded_conversions"] == 1
+    assert figures["discard_errors"] == 1
+    assert figures["first_code_error"] == 2
+
+
+def test_code_after_the_discard_that_is_not_loaded_is_counted():
+    results = first_code_run([0, 0, 0, SETTLED, SETTLED], [False, False, False, True, True])
+    figures = dict(convert.first_code_report(results, discarded=2))
+    assert figures["discarded_conversions"] == 3
+    assert figures["discard_errors"] == 1
+    assert figures["first_code_error"] == 0
+
+
+def test_unsettled_run_fails():
+    results = first_code_run([131, 130, SETTLED + 1, SETTLED], [True] * 4)
+    with pytest.raises(WaveformError, match="not settled"):
+        convert.first_code_report(results, discarded=0)
+
+
+def test_invalid_last_conversion_fails():
+    results = first_code_run([SETTLED, SETTLED, SETTLED], [True, True, False])
+    with pytest.raises(WaveformError, match="not both valid"):
+        convert.first_code_report(results, discarded=0)
+
+
+def test_too_short_a_run_fails():
+    results = first_code_run([SETTLED] * 3, [False, True, True])
+    with pytest.raises(WaveformError, match="at least 4 needed"):
+        convert.first_code_report(results, discarded=2)
+
+
+def test_missing_strobes_are_counted():
+    results = first_code_run([SETTLED] * 4, [False, True, True, True], strobes=False)
+    assert dict(convert.first_code_report(results, discarded=1))["discard_errors"] == 3
+
+
+def test_conversion_loading_nothing_after_a_valid_one_is_counted():
+    results = first_code_run([SETTLED] * 4, [True, False, True, True])
+    figures = dict(convert.first_code_report(results, discarded=0))
+    assert figures["discard_errors"] == 1
+
+
+def test_first_code_round_trip(tmp_path, capsys):
+    path = tmp_path / "record.txt"
+    codes = [255, 131, SETTLED, SETTLED]
+    columns = conversion_record([0.4] * 4, codes, loaded=[False, True, True, True])
+    write_named_table(path, columns)
+    assert convert.main([str(path), "--conversions", "4", "--discarded", "1", "--first-code"]) == 0
+    out = capsys.readouterr().out
+    assert "first_code_error = 2" in out
+    assert "discard_errors = 0" in out
+    del columns["done"]
+    write_named_table(path, columns)
+    assert convert.main([str(path), "--conversions", "4", "--discarded", "1", "--first-code"]) == 1

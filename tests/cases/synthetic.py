@@ -37,15 +37,17 @@ def ramp_table(samples, start=10e-6, points_per_count=4):
     return np.column_stack([start + fine * PERIOD, values])
 
 
-def conversion_record(inputs, codes, flags=None, per_count=2, lead_counts=40, ramp=None, strobes=True):
+def conversion_record(inputs, codes, flags=None, per_count=2, lead_counts=40, ramp=None, strobes=True, loaded=None):
     """Columns of a whole-converter record: one conversion a input, latched codes given.
 
     Each conversion holds its ramp in counts 0 to 255 and its reset from count 256;
     the code and flags of a conversion appear from count 258 on, as the logic does,
-    with a one-count done strobe in count 259.
+    with a one-count done strobe in count 259. A conversion that is not loaded
+    leaves the outputs as they were, low before the first load.
     """
     ramp = sinh_ramp() if ramp is None else ramp
     flags = flags or [(0, 0)] * len(inputs)
+    loaded = loaded or [True] * len(inputs)
     total = lead_counts + 512 * len(inputs) + 400
     t_counts = np.arange(total * per_count) / per_count
     time = t_counts * PERIOD
@@ -63,6 +65,8 @@ def conversion_record(inputs, codes, flags=None, per_count=2, lead_counts=40, ra
         columns["ramp"][top] = ramp[-1]
         columns["vin_cmp"][(local >= -200) & (local < 312)] = vin
         columns["reset_mon"][(local >= 256) & (local < 368)] = 1.0
+        if not loaded[index]:
+            continue
         stored = local >= 258
         if index + 1 < len(inputs):
             stored &= local < 512 + 258

@@ -1,0 +1,51 @@
+first_code: whole converter from power-up, rst released as the supply settles
+* input held at 0.40 V; every conversion from the first after reset is recorded
+* written by benches/make_convert_decks.py
+* the supply ramps from zero over 10 us and rst is released at 10 us;
+* count 0 of the first conversion then begins at clock edge 298
+* (72.8 us), and the input steps 40 us before each ramp, while the hold tracks
+* the logic loads no code from the first 3 conversions after reset, and the power
+* is taken from the second conversion after them
+
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.model conversion_logic d_cosim simulation="$ROOT/build/cosim/conversion_cosim.so" delay=1p
+.include spice/damask_ramp.sp
+
+vdd vdd 0 pwl(0 0 10.0000u {vdd})
+vvref vref 0 {vref}
+iref vdd iref 100n
+* the clock is a smooth 4.096 MHz square with real edges (10 to 90 % in
+* 1.4 ns, mid-rise 0.45 ns after each period starts, 50 % duty): a pulse
+* source's corners are breakpoints, each restarting the time step from its
+* smallest, and held about three quarters of all time points
+bclk clk_in 0 v = {vdd} / 2 * (1 + tanh(60 * sin(2 * pi * 4.096e6 * time - 0.0115)))
+vrst rst_in 0 pwl(0 0 10.0000u {vdd} 10.0010u 0)
+vsig sig 0 pwl(0 0.4)
+rsig sig vin_cmp 1k
+
+xadc vdd 0 iref vref vin_cmp clk_in rst_in
++ code0 code1 code2 code3 code4 code5 code6 code7 valid underrange overrange done damask_ramp
+
+* reltol is relaxed to 1e-3 for the whole converter: a three-conversion run at
+* tt latched the same codes as at 1e-4 in two thirds of the time
+* the XSPICE bridges make ngspice cut trtol to 1, which costs every analog
+* edge several times its time steps; xtrtol=7 restores the analog default and
+* left the codes of the three-conversion run at tt unchanged in 0.41 of the time
+.option method=gear reltol=1e-3 xtrtol=7
+
+.control
+set num_threads=1
+save v(xadc.ramp) v(vin_cmp) v(xadc.reset_drv) v(valid) v(underrange) v(overrange) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdd) v(vdd)
+tran 30.517578125n 779.8789u
+meas tran supply_a avg i(vdd) from=572.7539u to=697.7539u
+meas tran supply_v find v(vdd) at=572.7539u
+let power = -supply_a * supply_v * 1e6
+echo "power_uw = $&power"
+linearize
+let ramp = v(xadc.ramp)
+let reset_mon = v(xadc.reset_drv)
+set wr_singlescale
+set wr_vecnames
+wrdata convert.txt ramp vin_cmp reset_mon valid underrange overrange done code0 code1 code2 code3 code4 code5 code6 code7
+.endc
+.end
