@@ -35,11 +35,23 @@ xadc vdd 0 iref vref vin_cmp clk_in rst_in
 
 .control
 set num_threads=1
-save v(xadc.ramp) v(vin_cmp) v(xadc.reset_drv) v(valid) v(underrange) v(overrange) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdd) v(vdd)
+save v(xadc.ramp) v(vin_cmp) v(xadc.reset_drv) v(valid) v(underrange) v(overrange) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdd) v(vdd) i(vvref) v(vref)
 tran 30.517578125n 779.8789u
 meas tran supply_a avg i(vdd) from=572.7539u to=697.7539u
 meas tran supply_v find v(vdd) at=572.7539u
-let power = -supply_a * supply_v * 1e6
+let supply_power = -supply_a * supply_v * 1e6
+* the reference is counted only while it delivers: current that returns into
+* it came from the supply, which is counted already
+let reference_out = -i(vvref) * v(vref)
+let reference_delivered = (reference_out + abs(reference_out)) / 2
+meas tran reference_w avg reference_delivered from=572.7539u to=697.7539u
+meas tran reference_a avg i(vvref) from=572.7539u to=697.7539u
+let reference_power = reference_w * 1e6
+let reference_current = -reference_a * 1e9
+let power = supply_power + reference_power
+echo "supply_uw = $&supply_power"
+echo "reference_uw = $&reference_power"
+echo "reference_mean_na = $&reference_current"
 echo "power_uw = $&power"
 linearize
 let ramp = v(xadc.ramp)
