@@ -1,4 +1,4 @@
-ramp chain, input hold and comparator over four conversions
+ramp chain, input hold and comparator over six conversions
 * the supply ramps from zero with every node at zero, so no operating point is
 * needed and the first conversions show start-up; phases come from pulses
 * through kit inverters
@@ -7,7 +7,9 @@ ramp chain, input hold and comparator over four conversions
 * three, and at ss_cold the second ramp lagged the steady ones by six counts
 * and the third by 0.16 of a count
 * the ramp bench reads the ramp at every count, and the centre bench reads the
-* comparator's trip with the input at 0.4 V
+* comparator's trip with the input at 0.4 V; the fifth and sixth conversions,
+* at 0.32 and 0.48 V, give the centre bench the comparator's excess on steeper
+* slopes, after start-up and clear of the fourth
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * blocks that a configuration does not list as cells come from their schematics
@@ -36,7 +38,8 @@ xbias vdd 0 iref ib_int ib_p ib_n ib_cmp vmid bias
 xint vdd 0 ib_int vmid src_on reset sink_on vlin integrator
 xsinh vdd 0 ib_p ib_n vmid vlin ramp tail_gate_p tail_gate_p tail_gate_n tail_gate_n sinh_cell
 xload vdd 0 vref ramp ramp ramp_load
-vvin vin_src 0 0.4
+* input steps while the hold tracks
+vvin vin_src 0 pwl(0 0.4 505u 0.4 505.1u 0.32 630u 0.32 630.1u 0.48)
 rvin vin_src vin 1k
 xhold vdd 0 vin track vheld input_hold
 xcmp vdd 0 ib_cmp ramp vheld cmp comparator
@@ -46,7 +49,7 @@ xcmp vdd 0 ib_cmp ramp vheld cmp comparator
 .control
 set num_threads=1
 save v(ramp) v(cmp) v(vmid) v(vlin)
-tran 20n 500.2u uic
+tran 20n 750.2u uic
 meas tran vmid_v find v(vmid) at=440u
 meas tran vlin_start_v find v(vlin) at=437.5u
 meas tran vlin_end_v find v(vlin) at=500u
