@@ -28,7 +28,7 @@ RAMP_START = 437.5e-6
 LEVEL_INPUTS = (0.30, None, 0.50)
 MOVE = 0.02
 SETTLING_INPUT = 0.4
-SETTLING = 2
+SETTLING = make_convert_decks.DISCARDED
 NGSPICE_ERROR = re.compile(
     r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|unable to open|undefined parameter",
     re.IGNORECASE,
