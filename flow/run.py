@@ -44,6 +44,7 @@ module activity;
   integer trips [0:3];
   integer count = -1;
   integer conversion = 0;
+  integer ramps = 0;
   reg track_last = 1'b0;
 
   conversion_control dut (
@@ -64,10 +65,12 @@ module activity;
     #1000 rst = 1'b0;
   end
 
-  // the count follows the control from the fall of track at count 502
+  // the count follows the control from the fall of track at count 502, and
+  // activity is recorded from the first ramp whose code is loaded
   always @(negedge clk) begin
     if (track_last && !track) begin
-      if (count < 0) begin
+      ramps = ramps + 1;
+      if (ramps == DISCARDED + 1) begin
         $dumpfile("activity.vcd");
         $dumpvars(0, dut);
       end
@@ -81,7 +84,8 @@ module activity;
       #40 cmp = 1'b1;
     if (count == 256) begin
       #40 cmp = 1'b0;
-      conversion = conversion + 1;
+      if (ramps > DISCARDED)
+        conversion = conversion + 1;
     end
   end
 
@@ -90,7 +94,7 @@ module activity;
       $display("code %0d", code);
 
   initial begin
-    wait (count == 502);
+    wait (ramps == DISCARDED + 1);
     #(4 * 512 * 244.140625);
     $finish;
   end
@@ -100,6 +104,13 @@ endmodule
 
 class FlowError(Exception):
     pass
+
+
+def discarded_conversions():
+    found = re.search(r"^\s*localparam int DISCARDED = (\d+);", RTL.read_text(), re.M)
+    if not found:
+        raise FlowError(f"no DISCARDED count in {RTL}")
+    return int(found[1])
 
 
 def setting(name):
@@ -233,7 +244,8 @@ report_worst_slack -min -digits 3
                          number(r"^worst slack min (\S+)", text, f"hold slack at {corner}"))
 
     # activity from the routed netlist with typical delays (SDF) over four whole
-    # conversions after reset, the comparator tripping at the counts in TRIPS.
+    # conversions after the discarded ones, the comparator tripping at the
+    # counts in TRIPS.
     # Icarus reads neither conditional delays nor the header's operating point,
     # so both are cut from the SDF.
     power = BUILD / "power"
@@ -255,7 +267,8 @@ set_propagated_clock [all_clocks]
         raise FlowError("conditional delays left in the SDF")
     (power / "activity.sdf").write_text(sdf)
     counts = " ".join(f"trips[{index}] = {trip};" for index, trip in enumerate(TRIPS))
-    (power / "activity.v").write_text(TESTBENCH.replace("TRIP_COUNTS", counts))
+    bench = TESTBENCH.replace("TRIP_COUNTS", counts).replace("DISCARDED", str(discarded_conversions()))
+    (power / "activity.v").write_text(bench)
     cells = pdk_root / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
     run(["iverilog", "-g2012", "-gspecify", "-ginterconnect", "-o", "activity.vvp",
          "activity.v", netlist, cells / "sg13g2_stdcell.v", cells / "sg13g2_udp.v"],
