@@ -29,8 +29,8 @@ module conversion_control (
   localparam logic [8:0] SYNC_FIRST   = 9'd509;
 
   // the ramp chain settles over the first conversions after reset (at
-  // ss_cold from power-up the first ramp clamps and the third still crosses
-  // a quarter count late), so three are discarded
+  // ss_cold from power-up the first ramp clamps, the second crosses four
+  // counts late and the third a fifth of a count), so three are discarded
   localparam int DISCARDED = 3;
   localparam int SEEN_BITS = $clog2(DISCARDED + 2);
 
