@@ -1,0 +1,88 @@
+.subckt law_ref VDD VSS clk ib_int
+
+* each branch carries I_B = U_T*ln(8)*f*C_S and the output is M units of
+* I_B/2, so at the ramp's end x_m = (M/2)*ln(8)*256*C_S/(2*n*C_INT)
+* to scale the output, change M (xout units, 11.1 nA each) or C_S (xcs, about
+* 0.23 nA of I_B per fF); 30 to 45 nA is M = 3 or 4 at this C_S
+
+* non-overlapping phases, both active low
+* refill_b puts the plate on VDD, deliver_b puts it on degen. the gates are
+* drawn at the least size rather than taken from the kit's cells, because at
+* 4.096 MHz the kit's cells alone would draw about 0.25 uW
+xclk_n clk_b clk VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
+xclk_p clk_b clk VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xrefill_n1 refill_b clk refill_s VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
+xrefill_n2 refill_s deliver_late VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
+xrefill_p1 refill_b clk VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xrefill_p2 refill_b deliver_late VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xdeliver_n1 deliver_b clk_b deliver_s VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
+xdeliver_n2 deliver_s refill_late VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
+xdeliver_p1 deliver_b clk_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xdeliver_p2 deliver_b refill_late VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+
+* delays of the cross-coupling, two inverters each way
+xrefill_d1n refill_mid refill_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
+xrefill_d1p refill_mid refill_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xrefill_d2n refill_late refill_mid VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
+xrefill_d2p refill_late refill_mid VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xdeliver_d1n deliver_mid deliver_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
+xdeliver_d1p deliver_mid deliver_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xdeliver_d2n deliver_late deliver_mid VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
+xdeliver_d2p deliver_late deliver_mid VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+cw_refill_b refill_b VSS 0.5f
+cw_deliver_b deliver_b VSS 0.5f
+
+* switched capacitor from VDD to degen, about 96 fF in effect
+* the bottom plate stays on VDD. the top plate's wiring, junctions and switch
+* charge add about 3 fF at tt and 5 fF at ff_hot that do not follow the MIM's
+* corner, so the output runs about 6% above the MIM's share at ff_hot
+xsw_refill plate refill_b VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
+xsw_deliver degen deliver_b plate VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
+xcs plate VDD cap_cmim w=7.85u l=7.85u
+cw_plate plate VSS 0.5f
+
+* degen filter, 1 pF
+* each delivery moves degen by about 5 mV, and the ripple this leaves repeats
+* every count, so it never moves one count against the next
+xcf degen VDD cap_cmim w=26u l=26u
+cw_degen degen VSS 5f
+
+* pmos pair at 1:8, 4u/2u units under 4u/0.5u self-cascodes
+* both wells are on VDD, so xpb's source sits degen's drop below its well and
+* the drop is U_T*ln(8) with no slope factor. with xpb's well on degen the
+* drop was n_p*U_T*ln(8), and n_p rising with temperature bent the current
+* up 1.4% at 70 C
+xpa_b pa_m gate_p VDD VDD sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xpa_c gate_p gate_p pa_m VDD sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xpb_b pb_m gate_p degen VDD sg13_lv_pmos w=32u l=2u ng=8 as=4.64p ad=4.64p ps=37.2u pd=37.2u
+xpb_c gate_n gate_p pb_m VDD sg13_lv_pmos w=32u l=0.5u ng=8 as=4.64p ad=4.64p ps=37.2u pd=37.2u
+cw_gate_p gate_p VSS 3f
+
+* nmos mirror in 11.1 nA units, each 8u/2u over 0.5u/40u
+* the long, narrow lower device leaves it about 6 U_T of drain, so the unit
+* sunk from gate_p at 1 V matches the diode within 2% at ff_hot
+xnb_c gate_n gate_n nb_m VSS sg13_lv_nmos w=16u l=2u ng=2 as=4.64p ad=4.64p ps=33.2u pd=33.2u
+xnb_b nb_m gate_n VSS VSS sg13_lv_nmos w=1u l=40u ng=2 as=0.29p ad=0.29p ps=3.16u pd=3.16u
+xna_c gate_p gate_n na_m VSS sg13_lv_nmos w=16u l=2u ng=2 as=4.64p ad=4.64p ps=33.2u pd=33.2u
+xna_b na_m gate_n VSS VSS sg13_lv_nmos w=1u l=40u ng=2 as=0.29p ad=0.29p ps=3.16u pd=3.16u
+cw_gate_n gate_n VSS 3f
+
+* output, M = 2 units into the integrator's pmos diode
+xout1_c ib_int gate_n out1_m VSS sg13_lv_nmos w=8u l=2u as=2.32p ad=2.32p ps=16.6u pd=16.6u
+xout1_b out1_m gate_n VSS VSS sg13_lv_nmos w=0.5u l=40u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xout2_c ib_int gate_n out2_m VSS sg13_lv_nmos w=8u l=2u as=2.32p ad=2.32p ps=16.6u pd=16.6u
+xout2_b out2_m gate_n VSS VSS sg13_lv_nmos w=0.5u l=40u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+cw_ib_int ib_int VSS 3f
+
+* start-up
+* a dead cell leaves gate_n at VSS, so the weak pull-up lifts kick and the
+* kick device drags gate_p down. a running cell lets the sense device sink
+* over a hundred units, far beyond the pull-up, so kick rests at VSS. the
+* kick device is thick-oxide because a thin-oxide one leaked 0.5 nA from
+* gate_p at 70 C with its gate at VSS
+xkick gate_p kick VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xsense kick gate_n VSS VSS sg13_lv_nmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xpull kick gate_n VDD VDD sg13_lv_pmos w=0.15u l=100u as=0.05p ad=0.05p ps=0.96u pd=0.96u
+cw_kick kick VSS 1f
+
+.ends law_ref
