@@ -82,3 +82,35 @@ def write_named_table(path, columns):
     data = np.column_stack([columns[name] for name in names])
     lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in data]
     path.write_text("\n".join(lines) + "\n")
+
+
+def law_ref_record(
+    current=22.2e-9,
+    dead_current=None,
+    start=20e-6,
+    dead_start=10e-6,
+    ripple=20e-6,
+    step=0.67e-3,
+    ramp_start=62.5e-6,
+    stop=125.5e-6,
+    per_count=40,
+):
+    """Columns of a law_ref bench run with known answers.
+
+    Each current is zero until its start and at its settled value after,
+    with a 10% triangle within every count that averages to nothing over
+    a count. v_lin rises by one step a count from ramp_start, with a sine of
+    the given peak within each count that is zero at the counts' starts.
+    """
+    dead_current = current if dead_current is None else dead_current
+    time = np.arange(int(round(stop / PERIOD * per_count)) + 1) * PERIOD / per_count
+    phase = (time / PERIOD) % 1.0
+    saw = 0.1 * (np.abs(2 * phase - 1) - 0.5)
+    counts = np.clip((time - ramp_start) / PERIOD, 0, None)
+    return {
+        "time": time,
+        "i_out": np.where(time >= start, current * (1 + saw), 0.0),
+        "i_dead": np.where(time >= dead_start, dead_current * (1 + saw), 0.0),
+        "i_supply": np.full_like(time, 100e-9),
+        "vlin": 0.45 + step * counts + ripple * np.sin(2 * np.pi * phase) * (time > ramp_start),
+    }
