@@ -3,8 +3,7 @@ sinh cell tail loop margins
 
 vdd vdd 0 {vdd}
 iref vdd iref 100n
-xbias vdd 0 iref ib_int ib_p ib_n ib_cmp vmid bias
-rint ib_int vdd 1
+xbias vdd 0 iref ib_p ib_n ib_cmp vmid bias
 rcmp ib_cmp vdd 1
 
 vref vref 0 {vref}

@@ -7,6 +7,31 @@ noise: ramp node and comparator noise at mid-scale, with the sampled terms
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* law_ref with its switched capacitor replaced by its resistor equivalent, since
+* .noise cannot take a switched capacitor, so the integrator current's figure
+* is an estimate from the resistor. 2.54 Mohm is 1/(f*C_S) at 4.096 MHz for
+* the 96 fF that the cell's switches deliver, and the start-up stays, so the
+* dead state is no operating point
+.subckt law_ref_resistor VDD VSS ib_int
+xrs VDD degen VSS rppd w=0.5u l=500u b=9
+xcf degen VDD cap_cmim w=26u l=26u
+xpa_b pa_m gate_p VDD VDD sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xpa_c gate_p gate_p pa_m VDD sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xpb_b pb_m gate_p degen VDD sg13_lv_pmos w=32u l=2u ng=8 as=4.64p ad=4.64p ps=37.2u pd=37.2u
+xpb_c gate_n gate_p pb_m VDD sg13_lv_pmos w=32u l=0.5u ng=8 as=4.64p ad=4.64p ps=37.2u pd=37.2u
+xnb_c gate_n gate_n nb_m VSS sg13_lv_nmos w=16u l=2u ng=2 as=4.64p ad=4.64p ps=33.2u pd=33.2u
+xnb_b nb_m gate_n VSS VSS sg13_lv_nmos w=1u l=40u ng=2 as=0.29p ad=0.29p ps=3.16u pd=3.16u
+xna_c gate_p gate_n na_m VSS sg13_lv_nmos w=16u l=2u ng=2 as=4.64p ad=4.64p ps=33.2u pd=33.2u
+xna_b na_m gate_n VSS VSS sg13_lv_nmos w=1u l=40u ng=2 as=0.29p ad=0.29p ps=3.16u pd=3.16u
+xout1_c ib_int gate_n out1_m VSS sg13_lv_nmos w=8u l=2u as=2.32p ad=2.32p ps=16.6u pd=16.6u
+xout1_b out1_m gate_n VSS VSS sg13_lv_nmos w=0.5u l=40u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xout2_c ib_int gate_n out2_m VSS sg13_lv_nmos w=8u l=2u as=2.32p ad=2.32p ps=16.6u pd=16.6u
+xout2_b out2_m gate_n VSS VSS sg13_lv_nmos w=0.5u l=40u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xkick gate_p kick VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xsense kick gate_n VSS VSS sg13_lv_nmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xpull kick gate_n VDD VDD sg13_lv_pmos w=0.15u l=100u as=0.05p ad=0.05p ps=0.96u pd=0.96u
+.ends law_ref_resistor
+
 vdd vdd 0 {vdd}
 vvref vref 0 {vref}
 iref vdd iref 100n
@@ -19,7 +44,8 @@ xbuf_reset reset reset_in vdd 0 sg13g2_inv_1
 xbuf_sink sink_on sink_in vdd 0 sg13g2_inv_1
 xbuf_src src_on src_in vdd 0 sg13g2_inv_1
 
-xbias vdd 0 iref ib_int ib_p ib_n ib_cmp vmid bias
+xbias vdd 0 iref ib_p ib_n ib_cmp vmid bias
+xlaw vdd 0 ib_int law_ref_resistor
 * a probe that moves the sinh cell's input against the frozen integrator to
 * read the centre gain
 xint vdd 0 ib_int vmid src_on reset sink_on vlin_int integrator
@@ -42,8 +68,7 @@ icint 0 vlin_int dc 0 ac 0
 * its output carries its own noise and its bias's; the ramp side is set to the
 * trip point and the held side to the held input at the first comparator's trip
 iref_cmp vdd iref_cmp 100n
-xbias_cmp vdd 0 iref_cmp ib_int_cmp ib_p_cmp ib_n_cmp ib_cmp_alone vmid_cmp bias
-vib_int_cmp vdd ib_int_cmp 0.6
+xbias_cmp vdd 0 iref_cmp ib_p_cmp ib_n_cmp ib_cmp_alone vmid_cmp bias
 vib_p_cmp ib_p_cmp 0 0.6
 vib_n_cmp ib_n_cmp 0 0.6
 vramp_fix ramp_fix 0 dc 0.4 ac 0
@@ -51,12 +76,13 @@ vheld_fix held_fix 0 dc 0.4
 xcmp_alone vdd 0 ib_cmp_alone ramp_fix held_fix cmp_alone comparator
 
 * integrator source current
-* a bias copy and integrator with the source steered into a sense source at
-* the corner's V_MID, set from the operating point below; its current noise is
+* a bias, law_ref and integrator copy with the source steered into a sense
+* source at the corner's V_MID, set from the operating point below; its current noise is
 * read through a noiseless transresistance of 1 ohm, and the fixed sense keeps
 * vmid's own noise from driving current through the integrating capacitor
 iref_src vdd iref_src 100n
-xbias_src vdd 0 iref_src ib_int_src ib_p_src ib_n_src ib_cmp_src vmid_src bias
+xbias_src vdd 0 iref_src ib_p_src ib_n_src ib_cmp_src vmid_src bias
+xlaw_src vdd 0 ib_int_src law_ref_resistor
 vib_p_src ib_p_src 0 0.6
 vib_n_src ib_n_src 0 0.6
 vib_cmp_src vdd ib_cmp_src 0.6

@@ -12,6 +12,7 @@ ramp chain, input hold and comparator over four conversions
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * blocks that a configuration does not list as cells come from their schematics
 .include spice/bias.sp
+.include spice/law_ref.sp
 .include spice/integrator.sp
 .include spice/ramp_load.sp
 .include spice/comparator.sp
@@ -20,6 +21,12 @@ ramp chain, input hold and comparator over four conversions
 vdd vdd 0 pwl(0 0 5u {vdd})
 vvref vref 0 {vref}
 iref vdd iref 100n
+
+* count clock, a smooth 4.096 MHz square inverted through a kit inverter, so
+* that law_ref's clock rises 0.45 ns after each count starts, as the
+* converter's buffered clock does
+bclk clk_in 0 v = {vdd} / 2 * (1 + tanh(60 * sin(2 * pi * 4.096e6 * time - 0.0115 + pi)))
+xclk clk clk_in vdd 0 sg13g2_inv_1
 
 * reset 0-111, predischarge 112-245, pre-roll and ramp 246-511; the hold
 * tracks in 0-245
@@ -32,7 +39,8 @@ xbuf_sink sink_on sink_in vdd 0 sg13g2_inv_1
 xbuf_src src_on src_in vdd 0 sg13g2_inv_1
 xbuf_track track track_in vdd 0 sg13g2_inv_1
 
-xbias vdd 0 iref ib_int ib_p ib_n ib_cmp vmid bias
+xbias vdd 0 iref ib_p ib_n ib_cmp vmid bias
+xlaw vdd 0 clk ib_int law_ref
 xint vdd 0 ib_int vmid src_on reset sink_on vlin integrator
 xsinh vdd 0 ib_p ib_n vmid vlin ramp tail_gate_p tail_gate_p tail_gate_n tail_gate_n sinh_cell
 xload vdd 0 vref ramp ramp ramp_load

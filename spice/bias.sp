@@ -1,4 +1,4 @@
-.subckt bias VDD VSS IREF ib_int ib_p ib_n ib_cmp vmid
+.subckt bias VDD VSS IREF ib_p ib_n ib_cmp vmid
 
 * reference diode, 9 units of 11.1 nA for the 100 nA reference
 * each unit is a long current device under a wide short cascode sharing its
@@ -6,11 +6,6 @@
 xnref_c IREF IREF nref_m VSS sg13_lv_nmos w=36u l=2u ng=9 as=3.5p ad=3.5p ps=44u pd=44u
 xnref_b nref_m IREF VSS VSS sg13_lv_nmos w=9u l=20u ng=9 as=0.88p ad=0.88p ps=20u pd=20u
 cw_iref IREF VSS 5f
-
-* integrator reference, two units (22 nA) sunk from its pmos diode
-xnint_c ib_int IREF nint_m VSS sg13_lv_nmos w=8u l=2u ng=2 as=2.32p ad=2.32p ps=16.6u pd=16.6u
-xnint_b nint_m IREF VSS VSS sg13_lv_nmos w=2u l=20u ng=2 as=0.58p ad=0.58p ps=4.6u pd=4.6u
-cw_ib_int ib_int VSS 3f
 
 * comparator reference, 9 units (100 nA) sunk from its pmos diode
 xncmp_c ib_cmp IREF ncmp_m VSS sg13_lv_nmos w=36u l=2u ng=9 as=3.5p ad=3.5p ps=44u pd=44u

@@ -5,7 +5,8 @@
 + code0 code1 code2 code3 code4 code5 code6 code7 valid underrange overrange done
 
 * analog chain
-xbias VDD VSS IREF ib_int ib_p ib_n ib_cmp vmid bias
+xbias VDD VSS IREF ib_p ib_n ib_cmp vmid bias
+xlaw VDD VSS clk ib_int law_ref
 xint VDD VSS ib_int vmid src_on reset sink_on vlin integrator
 xsinh VDD VSS ib_p ib_n vmid vlin ramp tail_gate_p tail_gate_p tail_gate_n tail_gate_n sinh_cell
 xload VDD VSS VREF ramp ramp ramp_load
