@@ -6,31 +6,26 @@
 * 0.23 nA of I_B per fF); 30 to 45 nA is M = 3 or 4 at this C_S
 
 * non-overlapping phases, both active low
-* refill_b puts the plate on VDD, deliver_b puts it on degen. the gates are
-* drawn at the least size rather than taken from the kit's cells, because at
-* 4.096 MHz the kit's cells alone would draw about 0.25 uW
+* refill_b puts the plate on VDD, deliver_b puts it on degen. each nand waits
+* for the other phase to end, so the plate never joins VDD to degen. the gates
+* are drawn at the least size because the kit's cells drew about three times
+* their power at 4.096 MHz
 xclk_n clk_b clk VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
 xclk_p clk_b clk VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xrefill_n1 refill_b clk refill_s VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
-xrefill_n2 refill_s deliver_late VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
+xrefill_n2 refill_s deliver_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
 xrefill_p1 refill_b clk VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xrefill_p2 refill_b deliver_late VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xrefill_p2 refill_b deliver_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xdeliver_n1 deliver_b clk_b deliver_s VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
-xdeliver_n2 deliver_s refill_late VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
+xdeliver_n2 deliver_s refill_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
 xdeliver_p1 deliver_b clk_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xdeliver_p2 deliver_b refill_late VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xdeliver_p2 deliver_b refill_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
-* delays of the cross-coupling, two inverters each way
-xrefill_d1n refill_mid refill_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
-xrefill_d1p refill_mid refill_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xrefill_d2n refill_late refill_mid VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
-xrefill_d2p refill_late refill_mid VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xdeliver_d1n deliver_mid deliver_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
-xdeliver_d1p deliver_mid deliver_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xdeliver_d2n deliver_late deliver_mid VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
-xdeliver_d2p deliver_late deliver_mid VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-cw_refill_b refill_b VSS 0.5f
-cw_deliver_b deliver_b VSS 0.5f
+* wiring of the phase logic; with the gates' own few tenths of a femtofarad
+* alone the edges are so fast that they cost ngspice a third more time
+cw_clk_b clk_b VSS 1f
+cw_refill_b refill_b VSS 1f
+cw_deliver_b deliver_b VSS 1f
 
 * switched capacitor from VDD to degen, about 96 fF in effect
 * the bottom plate stays on VDD. the top plate's wiring, junctions and switch
@@ -76,12 +71,12 @@ cw_ib_int ib_int VSS 3f
 
 * start-up
 * a dead cell leaves gate_n at VSS, so the weak pull-up lifts kick and the
-* kick device drags gate_p down. a running cell lets the sense device sink
-* over a hundred units, far beyond the pull-up, so kick rests at VSS. the
-* kick device is thick-oxide because a thin-oxide one leaked 0.5 nA from
-* gate_p at 70 C with its gate at VSS
+* kick device drags gate_p down. the sense device is four units, so it takes
+* kick low only near the cell's own current; at 160 units it let go at 1.4 nA,
+* from which the cell crept up for 35 us at ss_cold. the kick device is
+* thick-oxide because a thin-oxide one leaked 0.5 nA from gate_p at 70 C
 xkick gate_p kick VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xsense kick gate_n VSS VSS sg13_lv_nmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xsense kick gate_n VSS VSS sg13_lv_nmos w=1u l=20u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xpull kick gate_n VDD VDD sg13_lv_pmos w=0.15u l=100u as=0.05p ad=0.05p ps=0.96u pd=0.96u
 cw_kick kick VSS 1f
 
