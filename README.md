@@ -152,7 +152,7 @@ parts not built yet.
 
 | folder | content |
 |---|---|
-| `spice/` | one hand-written subcircuit a block (bias, integrator, sinh_cell, ramp_load, input_hold, comparator) and the top netlist `damask_ramp.sp`, which benches include |
+| `spice/` | one hand-written subcircuit a block (bias, law_ref, integrator, sinh_cell, ramp_load, input_hold, comparator) and the top netlist `damask_ramp.sp`, which benches include |
 | `rtl/` | conversion control and its d_cosim wrapper |
 | `benches/` | ngspice decks, one per figure group; `make_convert_decks.py` writes the two whole-converter decks (and the model bench's agreement deck); `crossings.toml` names the crossing corners; `logic/` holds the control logic's self-checking testbench and reset test |
 | `layout/` | `sinh_cell.py` draws the sinh cell, `rules.py` measures LU.b, wide-metal spacing and port labels on the drawn GDS, `plot.py` draws the PNG |
