@@ -43,9 +43,7 @@ vsense_dead ib_dead 0 0.7
 .ic v(xref_dead.gate_p)={vdd} v(xref_dead.pa_m)={vdd} v(xref_dead.pb_m)={vdd} v(xref_dead.degen)={vdd} v(xref_dead.plate)={vdd}
 + v(xref_dead.gate_n)=0 v(xref_dead.kick)=0 v(ib_dead)=0.7
 
-* a 1 Tohm shunt on every node: without it a run at tt stalled its time step
-* at a clock edge during start-up; it takes 1 pA, a ten-thousandth of a branch
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1

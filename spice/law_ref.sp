@@ -6,23 +6,20 @@
 * 0.23 nA of I_B per fF); 30 to 45 nA is M = 3 or 4 at this C_S
 
 * non-overlapping phases, both active low
-* refill_b puts the plate on VDD, deliver_b puts it on degen. each nand waits
-* for the other phase to end, so the plate never joins VDD to degen. the gates
-* are drawn at the least size because the kit's cells drew about three times
-* their power at 4.096 MHz
+* refill_b puts the plate on VDD, deliver_b puts it on degen. each phase
+* driver pulls up hard and down through a long device, so a switch opens in
+* a few tens of picoseconds and the other closes only after about 0.2 ns.
+* nand gates did the same with one more node each, which floated 0.2 V
+* below VSS and stalled ngspice's time step
 xclk_n clk_b clk VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
 xclk_p clk_b clk VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xrefill_n1 refill_b clk refill_s VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
-xrefill_n2 refill_s deliver_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
-xrefill_p1 refill_b clk VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xrefill_p2 refill_b deliver_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xdeliver_n1 deliver_b clk_b deliver_s VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
-xdeliver_n2 deliver_s refill_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
-xdeliver_p1 deliver_b clk_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xdeliver_p2 deliver_b refill_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xrefill_n refill_b clk VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.05p ad=0.05p ps=0.96u pd=0.96u
+xrefill_p refill_b clk VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xdeliver_n deliver_b clk_b VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.05p ad=0.05p ps=0.96u pd=0.96u
+xdeliver_p deliver_b clk_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
-* wiring of the phase logic; with the gates' own few tenths of a femtofarad
-* alone the edges are so fast that they cost ngspice a third more time
+* wiring of the phase nodes, which also keeps their edges within what
+* ngspice takes in a few steps
 cw_clk_b clk_b VSS 1f
 cw_refill_b refill_b VSS 1f
 cw_deliver_b deliver_b VSS 1f
