@@ -7,10 +7,10 @@
 
 * non-overlapping phases, both active low
 * refill_b puts the plate on VDD, deliver_b puts it on degen. each phase
-* driver pulls up hard and down through a long device, so a switch opens in
-* a few tens of picoseconds and the other closes only after about 0.2 ns.
-* nand gates did the same with one more node each, which floated 0.2 V
-* below VSS and stalled ngspice's time step
+* driver pulls up hard and down through a long device, so a switch opens
+* well before the other closes. cross-coupled nand gates did the same with
+* one more node each, which floated 0.2 V below VSS and stalled ngspice's
+* time step at ss_cold
 xclk_n clk_b clk VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
 xclk_p clk_b clk VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xrefill_n refill_b clk VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.05p ad=0.05p ps=0.96u pd=0.96u
@@ -18,8 +18,8 @@ xrefill_p refill_b clk VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=
 xdeliver_n deliver_b clk_b VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.05p ad=0.05p ps=0.96u pd=0.96u
 xdeliver_p deliver_b clk_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
-* wiring of the phase nodes, which also keeps their edges within what
-* ngspice takes in a few steps
+* wiring of the phase nodes; without it the edges were so fast that the cell
+* took a third more time steps
 cw_clk_b clk_b VSS 1f
 cw_refill_b refill_b VSS 1f
 cw_deliver_b deliver_b VSS 1f
