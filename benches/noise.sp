@@ -28,7 +28,7 @@ xout1_b out1_m gate_n VSS VSS sg13_lv_nmos w=0.5u l=40u as=0.15p ad=0.15p ps=1.6
 xout2_c ib_int gate_n out2_m VSS sg13_lv_nmos w=8u l=2u as=2.32p ad=2.32p ps=16.6u pd=16.6u
 xout2_b out2_m gate_n VSS VSS sg13_lv_nmos w=0.5u l=40u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xkick gate_p kick VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xsense kick gate_n VSS VSS sg13_lv_nmos w=1u l=20u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsense kick gate_n VSS VSS sg13_lv_nmos w=1u l=5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xpull kick gate_n VDD VDD sg13_lv_pmos w=0.15u l=100u as=0.05p ad=0.05p ps=0.96u pd=0.96u
 .ends law_ref_resistor
 
