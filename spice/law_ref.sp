@@ -26,8 +26,8 @@ cw_deliver_b deliver_b VSS 1f
 
 * switched capacitor from VDD to degen, about 96 fF in effect
 * the bottom plate stays on VDD. the top plate's wiring, junctions and switch
-* charge add about 3 fF at tt and 5 fF at ff_hot that do not follow the MIM's
-* corner, so the output runs about 9% above the MIM's share at ff_hot
+* charge add about 3 fF at tt that do not follow the MIM's corner and grow with
+* the supply, so at ff_hot the output runs about 9% above the MIM's share
 xsw_refill plate refill_b VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
 xsw_deliver degen deliver_b plate VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
 xcs plate VDD cap_cmim w=7.85u l=7.85u
