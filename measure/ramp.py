@@ -7,18 +7,24 @@ is not positive is a missing code. The law is the best fit of
     v(k) = V0 + A * sinh((k - k0) / ks)
 
 over the samples, and each step is compared with the law's own step.
+
+Given the reference, the bench also reports the mean reach of both ends
+about it, and, given the comparator's excess at the reference, the codes
+that a weak packet of still inputs spans.
 """
 
 import argparse
+import os
 import sys
 
 import numpy as np
 
-from measure.waveform import WaveformError, bench_file, read_table, run_post, sample_at
+from measure.waveform import WaveformError, bench_file, read_named_table, read_table, run_post, sample_at
 from model import law as sinh_law
 from model.converter import COUNTS, PERIOD
 
 END_WINDOW = 8
+WEAK_PACKET = 3.16e-3
 
 
 def steps(samples):
@@ -81,8 +87,59 @@ def samples_from_waveform(times, values, start, period=PERIOD, counts=COUNTS):
     return sample_at(times, values, instants)
 
 
-def report(samples):
-    """The ramp bench's figures as (name, value) pairs, in print order."""
+def reach_mean(samples, reference):
+    """Mean of the ramp's reach below the reference at count 0 and above it at the last count."""
+    samples = check_ramp(samples)
+    return float(((reference - samples[0]) + (samples[-1] - reference)) / 2)
+
+
+def first_count_reaching(samples, level):
+    """First count at which the samples reach level."""
+    reached = np.flatnonzero(np.asarray(samples) >= level)
+    if reached.size == 0:
+        raise WaveformError(f"ramp never reaches {level:.6g} V")
+    return int(reached[0])
+
+
+def weak_packet_codes(samples, reference, excess, swing=WEAK_PACKET):
+    """Codes spanned by still inputs from reference - swing to reference + swing.
+
+    An input trips at the first count at which the ramp, less the
+    comparator's excess over its input, reaches it.
+    """
+    effective = check_ramp(samples) - excess
+    if effective[0] >= reference - swing:
+        raise WaveformError(f"ramp starts at {effective[0]:.6g} V, above the packet's low end")
+    low = first_count_reaching(effective, reference - swing)
+    high = first_count_reaching(effective, reference + swing)
+    return high - low + 1
+
+
+def comparator_excess(times, ramp, comparator, start, vin, threshold, period=PERIOD):
+    """Ramp at the comparator's first rising edge in the ramp phase, less the input."""
+    # imported here because measure.convert imports this module
+    from measure.convert import rising_edges
+
+    edges = rising_edges(times, comparator, threshold)
+    inside = edges[(edges >= start) & (edges < start + COUNTS * period)]
+    if inside.size == 0:
+        raise WaveformError("comparator does not rise during the ramp")
+    return float(sample_at(times, ramp, [inside[0]])[0]) - vin
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise WaveformError(f"{name} is not set")
+    return float(value)
+
+
+def report(samples, reference=None, excess=None):
+    """The ramp bench's figures as (name, value) pairs, in print order.
+
+    The reach and the weak packet need the reference, and the packet the
+    comparator's excess as well.
+    """
     ratio_to_law, law = step_to_law(samples)
     worst = int(np.argmin(ratio_to_law))
     figures = [
@@ -97,6 +154,12 @@ def report(samples):
     ]
     low, high = step_ratios(samples)
     figures += [("step_ratio", low), ("step_ratio", high)]
+    figures.append(("finest_step_mv", law.amplitude / law.scale * 1e3))
+    if reference is not None:
+        figures.append(("reach_mean_mv", reach_mean(samples, reference) * 1e3))
+        if excess is not None:
+            figures.append(("comparator_excess_mv", excess * 1e3))
+            figures.append(("weak_packet_codes", weak_packet_codes(samples, reference, excess)))
     return figures
 
 
@@ -104,11 +167,22 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="step figures of one ramp phase")
     parser.add_argument("table", help="wrdata table of v_ramp (time, value)")
     parser.add_argument("--start", type=float, required=True, help="time at which count 0 begins, s")
+    parser.add_argument("--centre", help="wrdata table (wr_singlescale, wr_vecnames) of ramp and cmp, for the reach and the weak packet")
+    parser.add_argument("--input", type=float, help="the bench's input in the centre table, V")
     args = parser.parse_args(argv)
+    if (args.centre is None) != (args.input is None):
+        parser.error("--centre and --input go together")
 
     def measure():
         data = read_table(bench_file(args.table), columns=2, min_rows=COUNTS)
-        return report(samples_from_waveform(data[:, 0], data[:, 1], args.start))
+        samples = samples_from_waveform(data[:, 0], data[:, 1], args.start)
+        if args.centre is None:
+            return report(samples)
+        reference = environment("SIGNOFF_VREF")
+        threshold = 0.5 * environment("SIGNOFF_VDD")
+        centre = read_named_table(bench_file(args.centre), ["ramp", "cmp"], min_rows=COUNTS)
+        excess = comparator_excess(centre["time"], centre["ramp"], centre["cmp"], args.start, args.input, threshold)
+        return report(samples, reference, excess)
 
     return run_post("ramp", measure)
 

@@ -3,7 +3,7 @@ import pytest
 
 from measure import ramp
 from measure.waveform import WaveformError
-from synthetic import sinh_ramp, v_turn_ramp
+from synthetic import PERIOD, ramp_table, sinh_ramp, v_turn_ramp, write_named_table
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
@@ -112,4 +112,96 @@ def test_garbled_table_fails(tmp_path, capsys):
     bad = tmp_path / "bad.txt"
     bad.write_text("\n".join(lines) + "\n")
     assert ramp.main([str(bad), "--start", "10e-6"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_finest_step_is_amplitude_over_scale():
+    figures = dict(ramp.report(sinh_ramp(centre=127.5, scale=51.0, amplitude=0.024)))
+    assert figures["finest_step_mv"] == pytest.approx(24.0 / 51.0, rel=1e-4)
+    figures = dict(ramp.report(sinh_ramp(centre=127.5, scale=40.0, amplitude=0.012)))
+    assert figures["finest_step_mv"] == pytest.approx(12.0 / 40.0, rel=1e-4)
+
+
+def test_reach_mean_is_half_the_span_about_the_reference():
+    samples = sinh_ramp(centre=100.0, scale=40.0, amplitude=0.012, offset=0.41)
+    below = 0.4 - (0.41 + 0.012 * np.sinh(-100.0 / 40.0))
+    above = 0.41 + 0.012 * np.sinh(155.0 / 40.0) - 0.4
+    assert ramp.reach_mean(samples, 0.4) == pytest.approx((below + above) / 2, rel=1e-12)
+    assert ramp.reach_mean(samples, 0.4) == pytest.approx(0.12 * 0 + (samples[-1] - samples[0]) / 2, rel=1e-12)
+
+
+def first_count(centre, scale, amplitude, level):
+    return int(np.ceil(centre + scale * np.arcsinh((level - 0.4) / amplitude)))
+
+
+@pytest.mark.parametrize("excess", [0.0, 2e-3, -2e-3])
+def test_weak_packet_codes_from_the_law(excess):
+    samples = sinh_ramp(centre=127.5, scale=51.0, amplitude=0.024)
+    low = first_count(127.5, 51.0, 0.024, 0.4 - 3.16e-3 + excess)
+    high = first_count(127.5, 51.0, 0.024, 0.4 + 3.16e-3 + excess)
+    assert ramp.weak_packet_codes(samples, 0.4, excess) == high - low + 1
+
+
+def test_weak_packet_known_counts():
+    samples = sinh_ramp(centre=127.5, scale=51.0, amplitude=0.024)
+    assert ramp.weak_packet_codes(samples, 0.4, 0.0) == 15
+    # a late comparator reaches the packet further up the steeper side
+    assert ramp.weak_packet_codes(samples, 0.4, 2e-3) == 14
+    assert ramp.weak_packet_codes(sinh_ramp(centre=127.5, scale=40.0, amplitude=0.012), 0.4, 0.0) == 21
+
+
+def test_weak_packet_beyond_the_ramp_fails():
+    samples = sinh_ramp(centre=127.5, scale=51.0, amplitude=0.024)
+    with pytest.raises(WaveformError, match="never reaches"):
+        ramp.weak_packet_codes(samples, 0.4, 0.2)
+    with pytest.raises(WaveformError, match="above the packet"):
+        ramp.weak_packet_codes(samples, 0.4, -0.2)
+
+
+def centre_record(path, trip_count, vdd=1.2, start=10e-6):
+    samples = sinh_ramp()
+    table = ramp_table(samples, start=start, points_per_count=8)
+    times = table[:, 0]
+    comparator = np.where(times >= start + trip_count * PERIOD, vdd, 0.0)
+    write_named_table(path, {"time": times, "ramp": table[:, 1], "cmp": comparator})
+    return samples
+
+
+def bench_figures(capsys, monkeypatch, centre_path, vref="0.4"):
+    monkeypatch.setenv("SIGNOFF_VREF", vref)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    status = ramp.main([str(CASES / "ramp_sinh.txt"), "--start", "10e-6", "--centre", str(centre_path), "--input", "0.4"])
+    out = capsys.readouterr().out
+    return status, dict(line.split(" = ") for line in out.splitlines())
+
+
+def test_bench_figures_with_the_centre_table(tmp_path, capsys, monkeypatch):
+    # the comparator steps up at count 138, so its edge at half the supply lies
+    # half a table point (1/16 count) earlier
+    samples = centre_record(tmp_path / "centre.txt", trip_count=138)
+    status, printed = bench_figures(capsys, monkeypatch, tmp_path / "centre.txt")
+    assert status == 0
+    excess = np.interp(138 - 1 / 16, np.arange(samples.size), samples) - 0.4
+    assert float(printed["comparator_excess_mv"]) == pytest.approx(excess * 1e3, rel=1e-3)
+    low = first_count(127.5, 51.0, 0.024, 0.4 - 3.16e-3 + excess)
+    high = first_count(127.5, 51.0, 0.024, 0.4 + 3.16e-3 + excess)
+    assert int(printed["weak_packet_codes"]) == high - low + 1
+    assert float(printed["reach_mean_mv"]) == pytest.approx((samples[-1] - samples[0]) / 2 * 1e3, rel=1e-4)
+    assert float(printed["finest_step_mv"]) == pytest.approx(24.0 / 51.0, rel=1e-4)
+
+
+def test_centre_table_without_a_trip_fails(tmp_path, capsys, monkeypatch):
+    centre_record(tmp_path / "centre.txt", trip_count=400)
+    status, printed = bench_figures(capsys, monkeypatch, tmp_path / "centre.txt")
+    assert status == 1
+    assert printed == {}
+
+
+def test_missing_centre_table_or_reference_fails(tmp_path, capsys, monkeypatch):
+    status, printed = bench_figures(capsys, monkeypatch, tmp_path / "absent.txt")
+    assert status == 1 and printed == {}
+    centre_record(tmp_path / "centre.txt", trip_count=137.5)
+    monkeypatch.delenv("SIGNOFF_VREF", raising=False)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert ramp.main([str(CASES / "ramp_sinh.txt"), "--start", "10e-6", "--centre", str(tmp_path / "centre.txt"), "--input", "0.4"]) == 1
     assert capsys.readouterr().out == ""
