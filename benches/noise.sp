@@ -56,10 +56,22 @@ xcmp_alone vdd 0 ib_cmp_alone ramp_fix held_fix cmp_alone comparator
 * read through a noiseless transresistance of 1 ohm, and the fixed sense keeps
 * vmid's own noise from driving current through the integrating capacitor
 iref_src vdd iref_src 100n
-xbias_src vdd 0 iref_src ib_int_src ib_p_src ib_n_src ib_cmp_src vmid_src bias
+xbias_src vdd 0 iref_src ib_int_bias ib_p_src ib_n_src ib_cmp_src vmid_src bias
+vib_int_bias vdd ib_int_bias 0.6
 vib_p_src ib_p_src 0 0.6
 vib_n_src ib_n_src 0 0.6
 vib_cmp_src vdd ib_cmp_src 0.6
+* the bias block's integrator reference is an ideal source that makes no
+* noise, so here the integrator takes its current from kit devices instead: a
+* reference diode of 9 units and a leg of 4 units, as a mirror leg of the bias
+* block, with the diode fed the stand-in's current scaled by 9/4 at the corner's
+* temperature and capacitance
+.param i_int_leg = 45.3n
+bnint_ref vdd nint_ref i = {i_int_leg * 2.25} * (temper + 273.15) / 300.15 * cap_carea / 1.5e-15
+xnint_ref_c nint_ref nint_ref nint_ref_m 0 sg13_lv_nmos w=36u l=2u ng=9 as=3.5p ad=3.5p ps=44u pd=44u
+xnint_ref_b nint_ref_m nint_ref 0 0 sg13_lv_nmos w=9u l=20u ng=9 as=0.88p ad=0.88p ps=20u pd=20u
+xnint_c ib_int_src nint_ref nint_m 0 sg13_lv_nmos w=16u l=2u ng=4 as=4.64p ad=4.64p ps=33.2u pd=33.2u
+xnint_b nint_m nint_ref 0 0 sg13_lv_nmos w=4u l=20u ng=4 as=1.16p ad=1.16p ps=9.2u pd=9.2u
 xint_src vdd 0 ib_int_src vmid_src src_on_src reset_src sink_on_src vlin_src integrator
 vsense vlin_src vfix_src 0
 vfix_src vfix_src 0 0.44
@@ -232,7 +244,7 @@ set vmid_uv = $&n
 * thermal and flicker, integrated on the capacitor from the end of reset to
 * the centre count: charge variance is the current spectrum through the
 * window sin^2(pi f T)/(pi f)^2 with T = 65 us
-if $source_current < 15e-9 | $source_current > 30e-9
+if $source_current < 30e-9 | $source_current > 60e-9
   echo "noise: integrator source current off, operating point not trusted"
   quit 1
 end

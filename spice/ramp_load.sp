@@ -1,12 +1,14 @@
 .subckt ramp_load VDD VSS VREF iout vramp
 
-* 110k to the reference, 424 squares plus the two heads; 100k left the
-* input reach above the reference at 90 mV (3 sigma) at ff, 70 C, 1.08 V with
-* passives wcs, where U_T is largest and the sinh argument smallest
-xrl iout VREF VSS rppd w=1u l=428u b=0
+* 107k to the reference, 412 squares plus the two heads, sets the law's
+* amplitude near 15 mV with 67 nA pairs at tt
+xrl iout VREF VSS rppd w=1u l=416u b=0
 
-* filter cap, one kit mim
-xcf vramp VSS cap_cmim w=57.7u l=57.7u
+* filter cap, two kit mims
+* 10 pF halves the load's noise power, at the cost of a 1.1 us lag on the
+* ramp
+xcf1 vramp VSS cap_cmim w=57.7u l=57.7u
+xcf2 vramp VSS cap_cmim w=57.7u l=57.7u
 
 cw_iout iout VSS 3f
 cw_vramp vramp VSS 3f
