@@ -18,8 +18,11 @@ cw_src src VSS 2f
 * sink reference
 * the sink diode is fed from the source's own pmos diode, so the bias chain's
 * errors are common to source and sink and leave the centre alone
-xpc_b pc_m ib_int VDD VDD sg13_lv_pmos w=4u l=50u as=1.16p ad=1.16p ps=9.2u pd=9.2u
-xpc_c sink_ref ib_int pc_m VDD sg13_lv_pmos w=16u l=2u ng=4 as=4.64p ad=4.64p ps=33.2u pd=33.2u
+* the copy is drawn 1.7% narrow, so predischarge stops about two counts of
+* ramp short; the sinh cell's zero comes about three counts later at 0 C than
+* at 27 and 70 C, and this balances the reach at both ends over temperature
+xpc_b pc_m ib_int VDD VDD sg13_lv_pmos w=3.93u l=50u as=1.14p ad=1.14p ps=9.06u pd=9.06u
+xpc_c sink_ref ib_int pc_m VDD sg13_lv_pmos w=15.72u l=2u ng=4 as=4.56p ad=4.56p ps=32.64u pd=32.64u
 
 * sink mirror
 * w = 4u keeps the fixed 4 nm width error at 0.1%, l = 100u puts gm/id near 18

@@ -1,8 +1,8 @@
 .subckt ramp_load VDD VSS VREF iout vramp
 
-* 107k to the reference, 412 squares plus the two heads, sets the law's
+* 109k to the reference, 418 squares plus the two heads, sets the law's
 * amplitude near 15 mV with 67 nA pairs at tt
-xrl iout VREF VSS rppd w=1u l=416u b=0
+xrl iout VREF VSS rppd w=1u l=422u b=0
 
 * filter cap, two kit mims
 * 10 pF halves the load's noise power, at the cost of a 1.1 us lag on the
