@@ -37,9 +37,11 @@ xcmp vdd_cmp 0 ib_cmp ramp held cmp comparator
 cw_ramp ramp 0 10f
 cw_vin vin 0 10f
 
-* the input steps to its sample as the second conversion starts tracking, and
+* the input steps to its sample as the third conversion starts tracking, and
 * in the droop runs moves by 100 mV once the switch is open
-vvin vin_src 0 pwl(0 {vfirst} 125u {vfirst} 125.1u {vsample} 185.2u {vsample} 185.3u {vafter})
+* the third conversion, because at ss_cold the second ramp still lags the
+* steady ones by 16 counts and does not reach 0.5 V
+vvin vin_src 0 pwl(0 {vfirst} 250u {vfirst} 250.1u {vsample} 310.2u {vsample} 310.3u {vafter})
 rvin vin_src vin 1k
 
 .option method=gear reltol=1e-4
@@ -49,8 +51,8 @@ set num_threads=1
 optran 1 1 1 0 0 0
 save v(held) v(cmp) v(vdd) i(vdd_hold) i(vdd_cmp)
 
-* second conversion: track falls at 185.06 us, count 0 begins at 187.5 us and
-* the ramp ends at 250 us; each input is reached by a step from across the
+* third conversion: track falls at 310.06 us, count 0 begins at 312.5 us and
+* the ramp ends at 375 us; each input is reached by a step from across the
 * range as tracking starts
 let inputs = vector(3)
 let firsts = vector(3)
@@ -64,25 +66,25 @@ foreach case low centre high
   alterparam vafter = $&input_now
   alterparam vfirst = $&first_now
   reset
-  tran 20n 250u uic
+  tran 20n 375u uic
 
   let half = 0.5*v(vdd)[length(v(vdd))-1]
   let cmp_start = 1
   let t_trip = -1
-  meas tran cmp_start find v(cmp) at=187.5u
-  meas tran t_trip when v(cmp)=$&half rise=1 td=187.5u
-  if cmp_start > half or t_trip < 187.5u
+  meas tran cmp_start find v(cmp) at=312.5u
+  meas tran t_trip when v(cmp)=$&half rise=1 td=312.5u
+  if cmp_start > half or t_trip < 312.5u
     echo "error: no comparator edge on the ramp at $&input_now V"
     quit 1
   end
-  meas tran held_track find v(held) at=185u
-  meas tran held_open find v(held) at=185.15u
+  meas tran held_track find v(held) at=310u
+  meas tran held_open find v(held) at=310.15u
   meas tran held_trip find v(held) at=t_trip
   let settling = 1000*(held_track - input_now)
   let pedestal = 1000*(held_open - input_now)
   let kick = 1000*(held_trip - held_open)
   let error = 1000*(held_trip - input_now)
-  let trip_count = (t_trip - 187.5u)/244.140625n
+  let trip_count = (t_trip - 312.5u)/244.140625n
   echo "trip_count_$case = $&trip_count"
   echo "settling_mv = $&settling"
   echo "pedestal_{$case}_mv = $&pedestal"
@@ -97,8 +99,8 @@ foreach case low centre high
   if index = 1
     let hold_current = -i(vdd_hold)
     let cmp_current = -i(vdd_cmp)
-    meas tran hold_average avg hold_current from=125u to=250u
-    meas tran cmp_average avg cmp_current from=125u to=250u
+    meas tran hold_average avg hold_current from=250u to=375u
+    meas tran cmp_average avg cmp_current from=250u to=375u
     let hold_supply = 1e9*hold_average
     let cmp_supply = 1e6*cmp_average
     echo "hold_supply_na = $&hold_supply"
@@ -124,23 +126,23 @@ foreach case up down
   alterparam vafter = 0.4
   alterparam vfirst = $&input_now
   reset
-  tran 20n 250u uic
+  tran 20n 375u uic
 
   let half = 0.5*v(vdd)[length(v(vdd))-1]
   let cmp_peak = 1
-  meas tran cmp_peak max v(cmp) from=185.15u to=249.9u
+  meas tran cmp_peak max v(cmp) from=310.15u to=374.9u
   if cmp_peak > half
     echo "error: the comparator tripped with the ramp at rest, droop run $case"
     quit 1
   end
-  meas tran held_open find v(held) at=185.15u
-  meas tran held_end find v(held) at=249.9u
+  meas tran held_open find v(held) at=310.15u
+  meas tran held_end find v(held) at=374.9u
   let droop = 1000*(held_end - held_open)
   let across = 1000*(0.4 - input_now)
   echo "droop_mv = $&droop"
   echo "droop_{$case}_mv = $&droop"
   echo "droop_{$case}_across_mv = $&across"
-  let window = 249.9 - 185.15
+  let window = 374.9 - 310.15
   echo "droop_window_us = $&window"
   let index = index + 1
 end
