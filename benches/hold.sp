@@ -40,7 +40,7 @@ cw_vin vin 0 10f
 * the input steps to its sample as the third conversion starts tracking, and
 * in the droop runs moves by 100 mV once the switch is open
 * the third conversion, because at ss_cold the second ramp still lags the
-* steady ones by 16 counts and does not reach 0.5 V
+* steady ones by many counts and can miss 0.5 V
 vvin vin_src 0 pwl(0 {vfirst} 250u {vfirst} 250.1u {vsample} 310.2u {vsample} 310.3u {vafter})
 rvin vin_src vin 1k
 

@@ -66,7 +66,7 @@ vib_cmp_src vdd ib_cmp_src 0.6
 * reference diode of 9 units and a leg of 4 units, as a mirror leg of the bias
 * block, with the diode fed the stand-in's current scaled by 9/4 at the corner's
 * temperature and capacitance
-.param i_int_leg = 45.3n
+.param i_int_leg = 47.5n
 bnint_ref vdd nint_ref i = {i_int_leg * 2.25} * (temper + 273.15) / 300.15 * cap_carea / 1.5e-15
 xnint_ref_c nint_ref nint_ref nint_ref_m 0 sg13_lv_nmos w=36u l=2u ng=9 as=3.5p ad=3.5p ps=44u pd=44u
 xnint_ref_b nint_ref_m nint_ref 0 0 sg13_lv_nmos w=9u l=20u ng=9 as=0.88p ad=0.88p ps=20u pd=20u

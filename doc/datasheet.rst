@@ -10,7 +10,7 @@ converts at 8 kS/s from a 4.096 MHz clock and a 1.2 V supply.
 Design
 ------
 
-An integrator charges 14.4 pF of cap_cmim from a 45 nA PMOS cascode source, so
+An integrator charges 14.4 pF of cap_cmim from a 47.5 nA PMOS cascode source, so
 its output v_lin rises linearly through each ramp. The source's reference is
 proportional to absolute temperature and follows the MIM corner, which holds
 the sinh argument at the ramp's ends near 2.9 at every corner. In the present
@@ -20,7 +20,7 @@ exponential mirror pairs whose currents subtract at one node:
 
    i = 2·I_B·sinh((v_lin − V_MID)/(n·U_T))
 
-An rppd load of 107 kOhm returned to VREF, filtered by 10 pF of cap_cmim, turns
+An rppd load of 60 kOhm returned to VREF, filtered by 10 pF of cap_cmim, turns
 that current into the comparison ramp. The input hold samples vin onto 34 pF
 of cap_cmim behind an NMOS switch with a half-size dummy, and a
 continuous-time comparator (a PMOS input pair with drain cascodes, a mirror

@@ -7,12 +7,12 @@ xnref_c IREF IREF nref_m VSS sg13_lv_nmos w=36u l=2u ng=9 as=3.5p ad=3.5p ps=44u
 xnref_b nref_m IREF VSS VSS sg13_lv_nmos w=9u l=20u ng=9 as=0.88p ad=0.88p ps=20u pd=20u
 cw_iref IREF VSS 5f
 
-* integrator reference, 45.3 nA at 27 C sunk from its pmos diode
+* integrator reference, 47.5 nA at 27 C sunk from its pmos diode
 * stand-in for the switched-capacitor PTAT cell: an ideal source scaled with
 * absolute temperature and with the MIM corner, as that cell's current is, so
 * the sinh argument at the ramp's ends holds near 2.9 at every corner; it
 * makes no noise, so the noise bench draws this current from kit devices
-.param i_int0=45.3n
+.param i_int0=47.5n
 bnint ib_int VSS i = i_int0 * (temper + 273.15) / 300.15 * cap_carea / 1.5e-15
 cw_ib_int ib_int VSS 3f
 
@@ -28,14 +28,14 @@ xpref_c pref pref pref_m VDD sg13_lv_pmos w=36u l=2u ng=9 as=3.5p ad=3.5p ps=44u
 xpref_b pref_m pref VDD VDD sg13_lv_pmos w=9u l=20u ng=9 as=0.88p ad=0.88p ps=20u pd=20u
 cw_pref pref VSS 5f
 
-* sinh cell pair currents, 6 units (67 nA) each
-* the pair current sets the law's amplitude with R_L, so it sets the centre
-* step and scales every noise share referred through the pairs
-xpp_c ib_p pref pp_m VDD sg13_lv_pmos w=24u l=2u ng=6 as=2.35p ad=2.35p ps=29u pd=29u
-xpp_b pp_m pref VDD VDD sg13_lv_pmos w=6u l=20u ng=6 as=0.6p ad=0.6p ps=13u pd=13u
+* sinh cell pair currents, 10 units (111 nA) each
+* the pair current with R_L sets the law's amplitude; below about 8 units the
+* sinh cell's tail loops fall under 45 degrees of margin at ss_cold
+xpp_c ib_p pref pp_m VDD sg13_lv_pmos w=40u l=2u ng=10 as=3.9p ad=3.9p ps=48u pd=48u
+xpp_b pp_m pref VDD VDD sg13_lv_pmos w=10u l=20u ng=10 as=1.0p ad=1.0p ps=22u pd=22u
 cw_ib_p ib_p VSS 3f
-xpn_c ib_n pref pn_m VDD sg13_lv_pmos w=24u l=2u ng=6 as=2.35p ad=2.35p ps=29u pd=29u
-xpn_b pn_m pref VDD VDD sg13_lv_pmos w=6u l=20u ng=6 as=0.6p ad=0.6p ps=13u pd=13u
+xpn_c ib_n pref pn_m VDD sg13_lv_pmos w=40u l=2u ng=10 as=3.9p ad=3.9p ps=48u pd=48u
+xpn_b pn_m pref VDD VDD sg13_lv_pmos w=10u l=20u ng=10 as=1.0p ad=1.0p ps=22u pd=22u
 cw_ib_n ib_n VSS 3f
 
 * mid-scale voltage: a replica of the sinh cell's pair reference (5u/2u

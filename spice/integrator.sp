@@ -4,7 +4,7 @@
 xinv_src src_on_b src_on VDD VSS sg13g2_inv_1
 xinv_sink sink_on_b sink_on VDD VSS sg13g2_inv_1
 
-* pmos diode, four bias units (45 nA)
+* pmos diode, four bias units (47.5 nA)
 * l = 50u holds gm/id near 15, so 1.6 mv of vt sigma over 200 um^2 stays small
 xpd_c ib_int ib_int pd_m VDD sg13_lv_pmos w=16u l=2u ng=4 as=4.64p ad=4.64p ps=33.2u pd=33.2u
 xpd_b pd_m ib_int VDD VDD sg13_lv_pmos w=4u l=50u as=1.16p ad=1.16p ps=9.2u pd=9.2u
@@ -18,11 +18,8 @@ cw_src src VSS 2f
 * sink reference
 * the sink diode is fed from the source's own pmos diode, so the bias chain's
 * errors are common to source and sink and leave the centre alone
-* the copy is drawn 1.7% narrow, so predischarge stops about two counts of
-* ramp short; the sinh cell's zero comes about three counts later at 0 C than
-* at 27 and 70 C, and this balances the reach at both ends over temperature
-xpc_b pc_m ib_int VDD VDD sg13_lv_pmos w=3.93u l=50u as=1.14p ad=1.14p ps=9.06u pd=9.06u
-xpc_c sink_ref ib_int pc_m VDD sg13_lv_pmos w=15.72u l=2u ng=4 as=4.56p ad=4.56p ps=32.64u pd=32.64u
+xpc_b pc_m ib_int VDD VDD sg13_lv_pmos w=4u l=50u as=1.16p ad=1.16p ps=9.2u pd=9.2u
+xpc_c sink_ref ib_int pc_m VDD sg13_lv_pmos w=16u l=2u ng=4 as=4.64p ad=4.64p ps=33.2u pd=33.2u
 
 * sink mirror
 * w = 4u keeps the fixed 4 nm width error at 0.1%, l = 100u puts gm/id near 18
@@ -46,7 +43,7 @@ xsw_snk_dump VDD sink_on_b snk VSS sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p
 xsw_rst vlin reset vmid VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.6u pd=4.6u
 
 * 14.4 pF integrating capacitor, one plate per current unit
-* with 45 nA, this puts the sinh argument near 2.9 at the ramp's ends; the
+* with 47.5 nA, this puts the sinh argument near 2.9 at the ramp's ends; the
 * current is this large so that its relative shot noise, and with it the
 * integrator's share of the ramp's noise, stays small
 xcint1 vlin VSS cap_cmim w=49u l=49u
