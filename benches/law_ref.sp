@@ -40,8 +40,8 @@ vdd_dead vdd_dead 0 {vdd}
 xclk_dead clk_dead clk_in vdd_dead 0 sg13g2_inv_1
 xref_dead vdd_dead 0 clk_dead ib_dead law_ref
 vsense_dead ib_dead 0 0.7
-.ic v(xref_dead.gate_p)={vdd} v(xref_dead.pa_m)={vdd} v(xref_dead.pb_m)={vdd} v(xref_dead.degen)={vdd} v(xref_dead.plate)={vdd}
-+ v(xref_dead.gate_n)=0 v(xref_dead.kick)=0 v(ib_dead)=0.7
+.ic v(xref_dead.xcore.gate_p)={vdd} v(xref_dead.xcore.pa_m)={vdd} v(xref_dead.xcore.pb_m)={vdd} v(xref_dead.degen)={vdd} v(xref_dead.plate)={vdd}
++ v(xref_dead.xcore.gate_n)=0 v(xref_dead.xcore.kick)=0 v(ib_dead)=0.7
 
 .option method=gear reltol=1e-4
 

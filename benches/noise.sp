@@ -7,29 +7,15 @@ noise: ramp node and comparator noise at mid-scale, with the sampled terms
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* law_ref with its switched capacitor replaced by its resistor equivalent, since
-* .noise cannot take a switched capacitor, so the integrator current's figure
-* is an estimate from the resistor. 2.54 Mohm is 1/(f*C_S) at 4.096 MHz for
-* the 96 fF that the cell's switches deliver, and the start-up stays, so the
-* dead state is no operating point
+* law_ref's core on a resistor in place of its switched capacitor, since
+* .noise cannot take a switch, so the integrator current's figure is an
+* estimate from the resistor's thermal noise. the resistor is 1/(f*C_S) at
+* 4.096 MHz for the 205 fF that the cell's switches deliver at tt, scaled with
+* the MIM's corner as the switched capacitor is
+.include spice/law_ref.sp
 .subckt law_ref_resistor VDD VSS ib_int
-xrs VDD degen VSS rppd w=0.5u l=500u b=9
-xcf degen VDD cap_cmim w=26u l=26u
-xpa_b pa_m gate_p VDD VDD sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xpa_c gate_p gate_p pa_m VDD sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xpb_b pb_m gate_p degen VDD sg13_lv_pmos w=32u l=2u ng=8 as=4.64p ad=4.64p ps=37.2u pd=37.2u
-xpb_c gate_n gate_p pb_m VDD sg13_lv_pmos w=32u l=0.5u ng=8 as=4.64p ad=4.64p ps=37.2u pd=37.2u
-xnb_c gate_n gate_n nb_m VSS sg13_lv_nmos w=16u l=2u ng=2 as=4.64p ad=4.64p ps=33.2u pd=33.2u
-xnb_b nb_m gate_n VSS VSS sg13_lv_nmos w=1u l=40u ng=2 as=0.29p ad=0.29p ps=3.16u pd=3.16u
-xna_c gate_p gate_n na_m VSS sg13_lv_nmos w=16u l=2u ng=2 as=4.64p ad=4.64p ps=33.2u pd=33.2u
-xna_b na_m gate_n VSS VSS sg13_lv_nmos w=1u l=40u ng=2 as=0.29p ad=0.29p ps=3.16u pd=3.16u
-xout1_c ib_int gate_n out1_m VSS sg13_lv_nmos w=8u l=2u as=2.32p ad=2.32p ps=16.6u pd=16.6u
-xout1_b out1_m gate_n VSS VSS sg13_lv_nmos w=0.5u l=40u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xout2_c ib_int gate_n out2_m VSS sg13_lv_nmos w=8u l=2u as=2.32p ad=2.32p ps=16.6u pd=16.6u
-xout2_b out2_m gate_n VSS VSS sg13_lv_nmos w=0.5u l=40u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xkick gate_p kick VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xsense kick gate_n VSS VSS sg13_lv_nmos w=1u l=5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xpull kick gate_n VDD VDD sg13_lv_pmos w=0.15u l=100u as=0.05p ad=0.05p ps=0.96u pd=0.96u
+rs VDD degen {1 / (4.096e6 * 205f * cap_carea / 1.5e-15)}
+xcore VDD VSS degen ib_int law_ref_core
 .ends law_ref_resistor
 
 vdd vdd 0 {vdd}
@@ -258,7 +244,7 @@ set vmid_uv = $&n
 * thermal and flicker, integrated on the capacitor from the end of reset to
 * the centre count: charge variance is the current spectrum through the
 * window sin^2(pi f T)/(pi f)^2 with T = 65 us
-if $source_current < 15e-9 | $source_current > 30e-9
+if $source_current < 30e-9 | $source_current > 60e-9
   echo "noise: integrator source current off, operating point not trusted"
   quit 1
 end

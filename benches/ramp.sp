@@ -52,7 +52,10 @@ rvin vin_src vin 1k
 xhold vdd 0 vin track vheld input_hold
 xcmp vdd 0 ib_cmp ramp vheld cmp comparator
 
-.option method=gear reltol=1e-4
+* reltol is relaxed to 1e-3: law_ref's clock edges took the run at 1e-4 past
+* 20 minutes at tt. on law_ref's first sizing in the converter, the law's
+* amplitude and scale at tt moved by 0.1% at most between the two settings
+.option method=gear reltol=1e-3
 
 .control
 set num_threads=1

@@ -22,7 +22,7 @@ import numpy as np
 from measure.waveform import WaveformError, bench_file, read_named_table, run_post, sample_at
 from model.converter import COUNTS, PERIOD
 
-DESIGN_CURRENT = 22.2e-9
+DESIGN_CURRENT = 47.5e-9
 DESIGN_KELVIN = 300.15
 BAND = 0.02
 LAST_PERIODS = 64

@@ -2,8 +2,9 @@
 
 * each branch carries I_B = U_T*ln(8)*f*C_S and the output is M units of
 * I_B/2, so at the ramp's end x_m = (M/2)*ln(8)*256*C_S/(2*n*C_INT)
-* to scale the output, change M (xout units, 11.1 nA each) or C_S (xcs, about
-* 0.23 nA of I_B per fF); 30 to 45 nA is M = 3 or 4 at this C_S
+* to scale the output, change M (xout units, I_B/2 each) or C_S (xcs, about
+* 0.23 nA of I_B per fF); the core's widths follow I_B, so its devices keep
+* their current density
 
 * non-overlapping phases, both active low
 * refill_b puts the plate on VDD, deliver_b puts it on degen. each phase
@@ -24,46 +25,55 @@ cw_clk_b clk_b VSS 1f
 cw_refill_b refill_b VSS 1f
 cw_deliver_b deliver_b VSS 1f
 
-* switched capacitor from VDD to degen, about 96 fF in effect
+* switched capacitor from VDD to degen, about 205 fF in effect
 * the bottom plate stays on VDD. the top plate's wiring, junctions and switch
 * charge add about 3 fF at tt that do not follow the MIM's corner and grow with
 * the supply, so at ff_hot the output runs about 9% above the MIM's share
 xsw_refill plate refill_b VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
 xsw_deliver degen deliver_b plate VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
-xcs plate VDD cap_cmim w=7.85u l=7.85u
+xcs plate VDD cap_cmim w=11.55u l=11.55u
 cw_plate plate VSS 0.5f
 
-* degen filter, 1 pF
+xcore VDD VSS degen ib_int law_ref_core
+
+.ends law_ref
+
+* pmos pair, filter, nmos mirror, output and start-up, on degen
+* the noise bench runs this core on a resistor in place of the switched
+* capacitor, since .noise cannot take a switch
+.subckt law_ref_core VDD VSS degen ib_int
+
+* degen filter, about 2 pF
 * each delivery moves degen by about 5 mV, and the ripple this leaves repeats
 * every count, so it never moves one count against the next
-xcf degen VDD cap_cmim w=26u l=26u
+xcf degen VDD cap_cmim w=37u l=37u
 cw_degen degen VSS 5f
 
-* pmos pair at 1:8, 4u/2u units under 4u/0.5u self-cascodes
+* pmos pair at 1:8, 4u/2u units under 4u/0.5u self-cascodes, two units in xpa
 * both wells are on VDD, so xpb's source sits degen's drop below its well and
 * the drop is U_T*ln(8) with no slope factor. with xpb's well on degen the
 * drop was n_p*U_T*ln(8), and n_p rising with temperature bent the current
 * up 1.4% at 70 C
-xpa_b pa_m gate_p VDD VDD sg13_lv_pmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xpa_c gate_p gate_p pa_m VDD sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xpb_b pb_m gate_p degen VDD sg13_lv_pmos w=32u l=2u ng=8 as=4.64p ad=4.64p ps=37.2u pd=37.2u
-xpb_c gate_n gate_p pb_m VDD sg13_lv_pmos w=32u l=0.5u ng=8 as=4.64p ad=4.64p ps=37.2u pd=37.2u
+xpa_b pa_m gate_p VDD VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.32p ad=2.32p ps=17.2u pd=17.2u
+xpa_c gate_p gate_p pa_m VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.32p ad=2.32p ps=17.2u pd=17.2u
+xpb_b pb_m gate_p degen VDD sg13_lv_pmos w=64u l=2u ng=16 as=9.28p ad=9.28p ps=74.4u pd=74.4u
+xpb_c gate_n gate_p pb_m VDD sg13_lv_pmos w=64u l=0.5u ng=16 as=9.28p ad=9.28p ps=74.4u pd=74.4u
 cw_gate_p gate_p VSS 3f
 
-* nmos mirror in 11.1 nA units, each 8u/2u over 0.5u/40u
+* nmos mirror in units of I_B/4, each 8u/2u over 0.5u/40u
 * the long, narrow lower device leaves it about 6 U_T of drain, so the unit
 * sunk from gate_p at 1 V matches the diode within 2% at ff_hot
-xnb_c gate_n gate_n nb_m VSS sg13_lv_nmos w=16u l=2u ng=2 as=4.64p ad=4.64p ps=33.2u pd=33.2u
-xnb_b nb_m gate_n VSS VSS sg13_lv_nmos w=1u l=40u ng=2 as=0.29p ad=0.29p ps=3.16u pd=3.16u
-xna_c gate_p gate_n na_m VSS sg13_lv_nmos w=16u l=2u ng=2 as=4.64p ad=4.64p ps=33.2u pd=33.2u
-xna_b na_m gate_n VSS VSS sg13_lv_nmos w=1u l=40u ng=2 as=0.29p ad=0.29p ps=3.16u pd=3.16u
+xnb_c gate_n gate_n nb_m VSS sg13_lv_nmos w=32u l=2u ng=4 as=9.28p ad=9.28p ps=66.4u pd=66.4u
+xnb_b nb_m gate_n VSS VSS sg13_lv_nmos w=2u l=40u ng=4 as=0.58p ad=0.58p ps=6.32u pd=6.32u
+xna_c gate_p gate_n na_m VSS sg13_lv_nmos w=32u l=2u ng=4 as=9.28p ad=9.28p ps=66.4u pd=66.4u
+xna_b na_m gate_n VSS VSS sg13_lv_nmos w=2u l=40u ng=4 as=0.58p ad=0.58p ps=6.32u pd=6.32u
 cw_gate_n gate_n VSS 3f
 
-* output, M = 2 units into the integrator's pmos diode
-xout1_c ib_int gate_n out1_m VSS sg13_lv_nmos w=8u l=2u as=2.32p ad=2.32p ps=16.6u pd=16.6u
-xout1_b out1_m gate_n VSS VSS sg13_lv_nmos w=0.5u l=40u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xout2_c ib_int gate_n out2_m VSS sg13_lv_nmos w=8u l=2u as=2.32p ad=2.32p ps=16.6u pd=16.6u
-xout2_b out2_m gate_n VSS VSS sg13_lv_nmos w=0.5u l=40u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* output, M = 2 units of two fingers each into the integrator's pmos diode
+xout1_c ib_int gate_n out1_m VSS sg13_lv_nmos w=16u l=2u ng=2 as=4.64p ad=4.64p ps=33.2u pd=33.2u
+xout1_b out1_m gate_n VSS VSS sg13_lv_nmos w=1u l=40u ng=2 as=0.29p ad=0.29p ps=3.16u pd=3.16u
+xout2_c ib_int gate_n out2_m VSS sg13_lv_nmos w=16u l=2u ng=2 as=4.64p ad=4.64p ps=33.2u pd=33.2u
+xout2_b out2_m gate_n VSS VSS sg13_lv_nmos w=1u l=40u ng=2 as=0.29p ad=0.29p ps=3.16u pd=3.16u
 cw_ib_int ib_int VSS 3f
 
 * start-up

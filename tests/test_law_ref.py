@@ -18,14 +18,14 @@ def period_end(time):
 
 
 def test_settled_current_and_its_scale():
-    result = figures(law_ref_record(current=22.2e-9))
-    assert result["current_na"] == pytest.approx(22.2, rel=1e-6)
+    result = figures(law_ref_record(current=law_ref.DESIGN_CURRENT))
+    assert result["current_na"] == pytest.approx(law_ref.DESIGN_CURRENT * 1e9, rel=1e-6)
     assert result["ptat_ratio"] == pytest.approx(1.0, rel=1e-6)
     assert result["supply_uw"] == pytest.approx(0.12, rel=1e-6)
 
 
 def test_ratio_is_taken_against_absolute_temperature():
-    current = 22.2e-9 * 343.15 / 300.15 * 1.02
+    current = law_ref.DESIGN_CURRENT * 343.15 / 300.15 * 1.02
     result = figures(law_ref_record(current=current), celsius=70.0)
     assert result["ptat_ratio"] == pytest.approx(1.02, rel=1e-6)
 
@@ -49,7 +49,7 @@ def test_dead_copy_that_never_starts_gets_the_whole_run():
 
 
 def test_dead_copy_settling_elsewhere_has_not_started():
-    record = law_ref_record(dead_current=22.2e-9 * 0.95)
+    record = law_ref_record(dead_current=law_ref.DESIGN_CURRENT * 0.95)
     last_end = np.floor(record["time"][-1] / PERIOD) * PERIOD
     assert figures(record)["dead_startup_us"] == pytest.approx(last_end * 1e6, rel=1e-9)
 

@@ -89,7 +89,7 @@ def write_named_table(path, columns):
 
 
 def law_ref_record(
-    current=22.2e-9,
+    current=47.5e-9,
     dead_current=None,
     start=20e-6,
     dead_start=10e-6,
