@@ -1,10 +1,12 @@
 Corners and crossings
 =====================
 
-The sign-off runs every bench at three corners: tt (27 C, 1.2 V), ss_cold
-(ss, 0 C, 1.08 V) and ff_hot (ff, 70 C, 1.32 V), with typical passives. The
-specification's ranges also allow the passives to move against the
-transistors. ``make crossings`` runs two such corners outside CI:
+The sign-off runs every bench at three corners: tt (27 C, 1.2 V, typical
+passives), ss_cold (ss, 0 C, 1.08 V, resistors, capacitors and HBTs at their
+worst case) and ff_hot (ff, 70 C, 1.32 V, passives at their best case). At
+those two the passives move with the transistors. The specification's ranges
+also allow the passives to move against the transistors. ``make crossings``
+runs two such corners outside CI:
 
 * ss_cold_bcs: ss transistors, 0 C, 1.08 V, resistors, capacitors and HBTs
   at their best case;

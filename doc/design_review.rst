@@ -244,6 +244,104 @@ crossing for V9).
        recentred on count 128.
      - ``make crossings``, kept in the corners document.
 
+Fourth review
+-------------
+
+The whole specification as built, with every locked row met, was read again
+against the specification. The review ran the project's CI on a clean clone,
+the OOK packet and two-tone cases through the transistors at tt and ss_cold
+and through the model at every corner, the model's SNDR over seven sine
+centres and ten noise seeds, a per-branch current audit of the analog at tt
+and OpenSTA's power report per instance. The netlists, benches and waveforms
+were read again, and the convert deck was rerun with reset released early.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The first code after reset was wrong but flagged valid: with rst
+       released 10 us after the supply started, at ss_cold the first ramp
+       clamped and its code was 255 with valid high, and the second was 133
+       against a settled 129.
+     - serious
+     - The logic loads no code from the first three conversions after reset,
+       so valid and done first rise with the fourth; the datasheet states the
+       reset conditions. The whole-converter decks release rst as the supply
+       settles.
+     - ``first_code`` bench at every corner (first_code, first_code_discard);
+       the ``logic`` bench's discard and restart cases.
+   * - W2
+     - The noise row's figure was taken at the comparator output, so the ramp
+       node's noise passed the comparator's response and counted low, and the
+       printed comparator share was not the comparator's noise.
+     - serious
+     - The comparator's share comes from a second comparator on fixed sources
+       over its own gain, the ramp node's is integrated at the ramp node, and
+       the sampled terms are added in power, each printed under its own name;
+       the integrator source is sensed at the corner's own V_MID.
+     - ``noise`` bench at every corner (noise, noise_budget).
+   * - W3
+     - The power stretch was read on the analog alone; with the logic the
+       converter drew 10.79 uW against the specification's 6 uW on total
+       power.
+     - serious
+     - The goal total_power_stretch_uw (analog plus logic) is judged, and
+       listed as unmet in signoff/pending with its figure and run until the
+       power work meets it; the README and datasheet give the total.
+     - goals of the converter's sign-off configuration.
+   * - W4
+     - The compression was spent on margin: the ramp's reach moved 1.93 to 1
+       over the crossings, since the sinh argument followed U_T and C_INT.
+     - serious
+     - The integrator's current comes from law_ref, a self-biased cell whose
+       resistor is a MIM switched at the count clock, so the sinh argument
+       rests on a device ratio, a count and a MIM ratio. The span freed was
+       spent on a smaller reach, a larger end-to-centre ratio and finer steps
+       near the centre.
+     - ``ramp`` bench at every corner (reach_spread, step_ratio_margin,
+       finest_step, weak_packet) and at 0 and 70 C at tt (reach_temperature);
+       ``law_ref`` bench (law_ref_ptat); ``make crossings``.
+   * - W5
+     - The SNDR row held by 0.1 dB at ss_cold.
+     - serious
+     - Finer steps at the centre (W4) and the noise below 100 uV in the
+       specification's sum: more integrator current on more capacitance, 10 pF
+       on the ramp node. The model bench takes the least SNDR over sine
+       centres within 0.3 mV of the reference and five seeds.
+     - ``model`` bench at every corner (sndr, sndr_stretch); ``noise`` bench
+       (noise_budget).
+   * - W6
+     - OpenSTA counts part of the kit's flop and clock-gate internal power
+       twice.
+     - serious for the power goal
+     - None in this review: the logic's power figure is still OpenSTA's. A
+       transistor-level figure belongs to the power work.
+     - Open; total_power_stretch_uw stays listed as unmet.
+   * - W7
+     - The logic drew more than the analog, most of it in flops and clock
+       buffers on the free 4.096 MHz clock.
+     - serious for the power goal
+     - None in this review; the power work takes it up.
+     - Open; total_power_stretch_uw stays listed as unmet.
+   * - W8
+     - The corners document called the sign-off passives typical; reach_high
+       subtracted the centre slope's comparator excess; the noise bench sensed
+       the integrator at a fixed 0.44 V; the reference's current was counted
+       in no power figure.
+     - minor
+     - The text names wcs at ss_cold and bcs at ff_hot; each end's reach
+       subtracts the excess at that end's slope; the integrator is sensed at
+       the corner's V_MID; the whole-converter benches print the power the
+       reference delivers and count it in power_uw.
+     - The corners document; ``centre`` and ``noise`` benches;
+       ``convert_tt`` bench (power).
+
 Changes to the plan
 -------------------
 
