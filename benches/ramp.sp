@@ -4,8 +4,7 @@ ramp chain, input hold and comparator over six conversions
 * through kit inverters
 * the fourth conversion is recorded, so count 0 of its ramp begins at 1792
 * counts (437.5 us); V_MID and the integrator's start settle over the first
-* three, and at ss_cold the second ramp lagged the steady ones by six counts
-* and the third by 0.16 of a count
+* three, as the logic's discard of three conversions assumes
 * the ramp bench reads the ramp at every count, and the centre bench reads the
 * comparator's trip with the input at 0.4 V; the fifth and sixth conversions,
 * at 0.32 and 0.48 V, give the centre bench the comparator's excess on steeper

@@ -306,3 +306,97 @@ Model fault read as a broken bench
    as not caught (first clean-clone run, level errors of 8 to 33 steps). The
    bench now prints far_side_levels and exits normally, and the project's own
    row agreement_sides holds it to zero.
+
+First codes read before the ramp chain settled
+   The logic loaded a code from the first whole ramp after reset. With rst
+   released 10 us after the supply started, at ss_cold the first ramp clamped
+   and its code was 255 with valid high; the second crossed four counts late
+   and the third a fifth of a count (``first_code`` bench, ss_cold, on the
+   integrator of that time). Waiting for V_MID alone was not enough, since
+   the pairs' references and V_MID settle over whole conversions. The logic
+   now discards three conversions after reset, and the first_code and
+   first_code_discard rows judge every valid code against the run's last.
+
+Logic power read on discarded conversions
+   Once the logic discarded three conversions, the flow bench's activity run
+   covered conversions that load no code, so its power figure left out the
+   load and the result register. The activity run now records four loaded
+   conversions after the discarded ones, the count of discarded conversions
+   read from the RTL.
+
+Model agreement judged on discarded conversions
+   The model bench's agreement run compared the model's code with
+   conversions that the logic discards and loads nothing from. Its run now
+   has as many settling conversions as the logic discards, so every judged
+   conversion loads its code.
+
+Start-up of the law reference that let go too early or too late
+   The law reference's start-up senses the cell's own current and releases
+   its kick once the cell runs. With a sense device of 160 units it let go at
+   1.4 nA, from which the cell crept up for 35 us at ss_cold; with four units
+   the pull-up outran it at ff_hot and the cell was kicked again every 32 us,
+   a relaxation oscillation on the integrator's current (``law_ref`` bench).
+   Sixteen units release at a good share of the current at every corner.
+
+Leaking start-up kick
+   A thin-oxide kick device leaked 0.5 nA from the pair's gate at 70 C, a
+   current error that grew with temperature (``law_ref`` bench, 70 C). The
+   kick device is thick-oxide.
+
+Pair drop with a slope factor
+   With the 1:8 pair's wide device in a well on its own source (degen), the
+   drop across the switched capacitor was n_p·U_T·ln 8, and n_p rising with
+   temperature bent the current up 1.4% at 70 C (``law_ref`` bench, 70 C).
+   Both wells are on VDD, so the drop is U_T·ln 8.
+
+Mirror error with temperature in the law reference
+   The nmos mirror's unit that sinks from the pair's gate sits at about 1 V of
+   drain and its diode at a few tenths. With short lower devices in the
+   self-cascodes, the lower devices had too little drain to hide that
+   difference, and the unit and the diode parted as the drain conductance
+   rose at ff_hot (``law_ref`` bench). Long, narrow lower devices (0.5 by
+   40 um a finger) leave each about 6 U_T of drain, and the unit matches the
+   diode within 2% at ff_hot.
+
+Phase logic from the kit's cells
+   At 4.096 MHz the kit's standard cells for the switched capacitor's two
+   phases drew about 0.25 uW, about three times the power of gates drawn at
+   the least size. The phases come from minimum-size inverters; the whole
+   cell draws 0.21 uW at tt (``law_ref`` bench, tt).
+
+Time step stalled by the phase gates
+   Cross-coupled nand gates for the non-overlapping phases left a node
+   between their stacked devices that floated 0.2 V below VSS and stalled
+   ngspice's time step at a clock edge at ss_cold (``law_ref`` bench). Skewed
+   inverters, each pulling up hard and down through a long device, give the
+   same non-overlap with no node between stacked devices.
+
+Noise rose with the law reference
+   When the law reference first fed the re-centred integrator, its core ran
+   at about half the integrator's current, and the ramp's noise total rose
+   (``noise`` bench, tt). The core now runs at the integrator's own 47.5 nA,
+   on a switched capacitor of about 205 fF with each device doubled.
+
+Step ratio past its margin at ff_hot
+   With the sinh argument at the ramp's end near 3.0, the end-to-centre step
+   ratio was 10.76 at ff_hot, above the 10.4 that leaves 15% to spare under
+   the specification's 12 (``ramp`` bench, ff_hot). The argument is now near
+   2.9.
+
+Sinh cell's tail loop with smaller pairs
+   Pairs of six units (67 nA) into 107 kOhm left the sinh cell's tail loop
+   42.2 degrees of phase margin at ss_cold (``loop`` bench, ss_cold). The
+   pairs are back to ten units (111 nA) into 60 kOhm, which keeps the law's
+   amplitude.
+
+Top of the range short at the cold crossing
+   An intermediate re-centring left reach_high at 99.3 mV at 3 sigma at ss,
+   0 C, 1.08 V with passives bcs (centre bench over 30 samples, that
+   crossing), short of 100 mV. A larger sinh argument and a smaller R_L
+   restored it.
+
+Second ramp late at ss_cold
+   With the re-centred integrator and its larger capacitor, at ss_cold the
+   second ramp after reset still crossed 16 counts late (``hold`` bench, ss_cold),
+   and the hold bench judged the second conversion. It judges the third, as
+   the logic loads no code before the fourth.

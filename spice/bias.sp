@@ -19,12 +19,14 @@ xpref_c pref pref pref_m VDD sg13_lv_pmos w=36u l=2u ng=9 as=3.5p ad=3.5p ps=44u
 xpref_b pref_m pref VDD VDD sg13_lv_pmos w=9u l=20u ng=9 as=0.88p ad=0.88p ps=20u pd=20u
 cw_pref pref VSS 5f
 
-* sinh cell pair currents, 11 units (122 nA) each
-xpp_c ib_p pref pp_m VDD sg13_lv_pmos w=44u l=2u ng=11 as=4.3p ad=4.3p ps=53u pd=53u
-xpp_b pp_m pref VDD VDD sg13_lv_pmos w=11u l=20u ng=11 as=1.1p ad=1.1p ps=24u pd=24u
+* sinh cell pair currents, 10 units (111 nA) each
+* the pair current with R_L sets the law's amplitude; below about 8 units the
+* sinh cell's tail loops fall under 45 degrees of margin at ss_cold
+xpp_c ib_p pref pp_m VDD sg13_lv_pmos w=40u l=2u ng=10 as=3.9p ad=3.9p ps=48u pd=48u
+xpp_b pp_m pref VDD VDD sg13_lv_pmos w=10u l=20u ng=10 as=1.0p ad=1.0p ps=22u pd=22u
 cw_ib_p ib_p VSS 3f
-xpn_c ib_n pref pn_m VDD sg13_lv_pmos w=44u l=2u ng=11 as=4.3p ad=4.3p ps=53u pd=53u
-xpn_b pn_m pref VDD VDD sg13_lv_pmos w=11u l=20u ng=11 as=1.1p ad=1.1p ps=24u pd=24u
+xpn_c ib_n pref pn_m VDD sg13_lv_pmos w=40u l=2u ng=10 as=3.9p ad=3.9p ps=48u pd=48u
+xpn_b pn_m pref VDD VDD sg13_lv_pmos w=10u l=20u ng=10 as=1.0p ad=1.0p ps=22u pd=22u
 cw_ib_n ib_n VSS 3f
 
 * mid-scale voltage: a replica of the sinh cell's pair reference (5u/2u

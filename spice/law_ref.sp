@@ -28,7 +28,8 @@ cw_deliver_b deliver_b VSS 1f
 * switched capacitor from VDD to degen, about 205 fF in effect
 * the bottom plate stays on VDD. the top plate's wiring, junctions and switch
 * charge add about 3 fF at tt that do not follow the MIM's corner and grow with
-* the supply, so at ff_hot the output runs about 9% above the MIM's share
+* the supply, so at ff_hot the output runs about 5% above the MIM's share
+* (law_ref bench: 0.948 of 47.5 nA x T/300.15 K with the MIM at 0.9)
 xsw_refill plate refill_b VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
 xsw_deliver degen deliver_b plate VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
 xcs plate VDD cap_cmim w=11.55u l=11.55u
@@ -89,4 +90,4 @@ xsense kick gate_n VSS VSS sg13_lv_nmos w=1u l=5u as=0.29p ad=0.29p ps=2.58u pd=
 xpull kick gate_n VDD VDD sg13_lv_pmos w=0.15u l=100u as=0.05p ad=0.05p ps=0.96u pd=0.96u
 cw_kick kick VSS 1f
 
-.ends law_ref
+.ends law_ref_core
