@@ -37,6 +37,9 @@ GENERATED = ("datasheet_transfer.png", "datasheet_steps.png", "datasheet_noise.p
 TRANSFER_SPAN = (0.25, 0.55)
 NOISE_SPAN = (100.0, 10e6)
 SNDR_SPAN = (-30, -1)
+# the ramp bench also runs at these temperatures (C) for the reach_temperature
+# row, judged at the first corner; the step plot shows that corner's runs
+STEP_TEMPERATURES = (0, 70)
 WIDTH_IN, HEIGHT_IN, DPI = 8.0, 4.5, 100
 CODE_FIGURE = re.compile(r"code_(\d+)mv$")
 SOURCES = {
@@ -303,12 +306,18 @@ def plot_transfer(path, corners, levels, codes):
     save(fig, path)
 
 
-def plot_steps(path, corners, ramps):
+def plot_steps(path, corners, ramps, temperature_ramps):
     fig, axes = figure()
     colour = colours(corners)
     for corner in corners:
         steps = np.diff(ramps[corner]) * 1e3
         axes.plot(np.arange(steps.size), steps, color=colour[corner], linewidth=1.0, label=corner)
+    # the first corner again at the ends of the temperature range, from the
+    # reach_temperature row's runs of the ramp bench
+    for (temp, ramp), style in zip(temperature_ramps.items(), ("--", ":")):
+        steps = np.diff(ramp) * 1e3
+        axes.plot(np.arange(steps.size), steps, color=colour[corners[0]], linestyle=style, linewidth=1.0,
+                  label=f"{corners[0]}, {temp:g} C")
     axes.set_xlim(0, COUNTS - 1)
     axes.set_ylim(bottom=0)
     axes.set_xlabel("code")
@@ -612,6 +621,8 @@ def gather(args):
     corners = main.corners
     models = {corner: attempt(read_model, args.signoff, corner) for corner in corners}
     ramps = {corner: attempt(read_ramp, args.signoff, corner) for corner in corners}
+    temperature_ramps = {temp: attempt(read_ramp, args.signoff, f"{corners[0]}_temp_{temp:g}")
+                         for temp in STEP_TEMPERATURES}
     spectra = {corner: attempt(read_noise, args.signoff, corner) for corner in corners}
     codes = {}
     for bench, bench_corners in (("convert_tt", corners[:1]), ("convert", corners)):
@@ -640,7 +651,7 @@ def gather(args):
         "levels": {corner: models[corner][1] for corner in corners},
         "laws": {corner: models[corner][0] for corner in corners},
         "sweeps": {corner: models[corner][2] for corner in corners},
-        "ramps": ramps, "spectra": spectra, "codes": codes, "reference": references.pop(),
+        "ramps": ramps, "temperature_ramps": temperature_ramps, "spectra": spectra, "codes": codes, "reference": references.pop(),
         "sndr_limits": [(f"{row['min']:g} dB" + (" stretch" if row.get("stretch") else ""), row["min"]) for row in sndr_rows],
     }
 
@@ -667,7 +678,7 @@ def main(argv=None):
     args.out.mkdir(parents=True, exist_ok=True)
     corners = found["corners"]
     plot_transfer(args.out / GENERATED[0], corners, found["levels"], found["codes"])
-    plot_steps(args.out / GENERATED[1], corners, found["ramps"])
+    plot_steps(args.out / GENERATED[1], corners, found["ramps"], found["temperature_ramps"])
     plot_noise(args.out / GENERATED[2], corners, found["spectra"])
     plot_sndr(args.out / GENERATED[3], corners, found["sweeps"], found["reference"], found["sndr_limits"])
     (args.out / GENERATED[4]).write_text(results)

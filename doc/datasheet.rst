@@ -11,10 +11,13 @@ Design
 ------
 
 An integrator charges 14.4 pF of cap_cmim from a 47.5 nA PMOS cascode source, so
-its output v_lin rises linearly through each ramp. The source's reference is
-proportional to absolute temperature and follows the MIM corner, which holds
-the sinh argument at the ramp's ends near 2.9 at every corner. In the present
-netlists that reference is an ideal source scaled in this way. The sinh cell compares
+its output v_lin rises linearly through each ramp. The source's reference,
+law_ref, is a self-biased weak-inversion cell: a 1:8 PMOS pair whose
+degeneration is a MIM of about 205 fF switched at the count clock, so its
+current is U_T·ln 8·f·C_S, proportional to absolute temperature and to the
+MIM's corner. Since the integrator's capacitor is MIM too, the sinh argument
+at the ramp's ends rests on a device ratio, the count and a MIM ratio, and
+holds near 2.9 at every corner and temperature. The sinh cell compares
 v_lin with V_MID, a bias level held on about 20 pF, in two subthreshold
 exponential mirror pairs whose currents subtract at one node:
 
@@ -28,8 +31,8 @@ load, a common-source second stage and an inverter) compares the ramp with
 the held input. The conversion control, written in SystemVerilog, counts the
 clock, drives the integrator's source, reset and sink and the hold's track
 line, and stores the count at which the comparator trips. The bias block
-mirrors the current into IREF to the integrator, the sinh cell and the
-comparator, and sets V_MID.
+mirrors the current into IREF to the sinh cell and the comparator, and sets
+V_MID.
 
 Companding law
 ~~~~~~~~~~~~~~
@@ -311,9 +314,19 @@ valid and done
 ~~~~~~~~~~~~~~
 
 After reset the count starts at 256, in the reset phase, and the outputs are
-low. valid rises with the first code, which loads at count 258 once a whole
-ramp has been seen, about 516 clock periods (126 us) after rst_in is
-released. It stays high until the next reset. done is high for one count as
+low. V_MID, the pairs' references and law_ref settle over the first
+conversions after power-up, so the logic loads no code from the first three
+whole ramps. valid rises with the first code, which loads at count 258 of
+the fourth conversion, about 2053 clock periods (501 us) after rst_in is
+released. It stays high until the next reset.
+
+Reset conditions: hold rst_in high while VDD rises, with the clock running,
+and release it once VDD is within 1.08 to 1.32 V with IREF and VREF present.
+The first_code bench ramps the supply over 10 us, releases rst_in as it
+arrives, and checks every valid code against the settled code (within one
+code, at every corner). A receiver that
+sleeps with the supply removed waits the same 501 us for its first code after
+waking. done is high for one count as
 each new code appears, once every 512 counts. A code stays on code0 to code7
 from its load to the next, so it can be read at any time between two done
 strobes.

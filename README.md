@@ -2,7 +2,10 @@
 
 damask-ramp is an 8-bit companding single-slope ADC on IHP SG13G2 for the
 baseband envelope of a duty-cycled sub-GHz wake-up receiver. A linear ramp from
-an integrator drives a subthreshold translinear cell whose output current is
+an integrator, whose current from a switched-capacitor reference is
+proportional to absolute temperature so that the law holds flat over
+temperature and corners, drives a subthreshold translinear cell whose output
+current is
 2·I_B·sinh((v_lin − V_MID)/(n·U_T)). An rppd load returned to the 0.4 V
 reference turns that current into the comparison ramp, so the steps near
 mid-scale are several times finer than at the ends. An input hold samples
@@ -14,9 +17,10 @@ of a 4.096 MHz clock when it trips: 512 counts a conversion, 8 kS/s, from a
 1.2 V supply (1.08 to 1.32 V, 0 to 70 °C).
 
 ```
- bench I_REF ──► bias ──┬──────────────┬───────────────┬──────────────┐
-                        │ I_INT, V_MID │ I_B (x2)      │              │ comparator bias
-                        ▼              ▼               │              ▼
+ bench I_REF ──► bias ──────────────────┬────┬─────────────────────────────────────┐
+                                        │    │ I_B (x2)                            │ comparator bias
+ clk ──► law_ref ─I_INT──┐        V_MID │    │                                     │
+                         ▼              ▼    ▼                                     ▼
    phases ─────► integrator ──v_lin──► sinh cell ──i_sinh──► load ──v_ramp──► comparator ──► cmp
    (src_on, reset, sink_on)          (2 exp. pairs)   (rppd ‖ cap to VREF)   ▲ vheld         │
         ▲                                               vin ──► input hold ──┘               │
