@@ -31,7 +31,11 @@ xadc vdd 0 iref vref vin_cmp clk_in rst_in
 * the XSPICE bridges make ngspice cut trtol to 1, which costs every analog
 * edge several times its time steps; xtrtol=7 restores the analog default and
 * left the codes of the three-conversion run at tt unchanged in 0.41 of the time
-.option method=gear reltol=1e-3 xtrtol=7
+* chgtol=1e-13: law_ref's switched capacitor made the time step follow the
+* default 1e-14 C of charge error at every clock edge; the convert bench at tt
+* latched the same codes with it, and its power moved by 0.6%, in a fifth of
+* the time
+.option method=gear reltol=1e-3 xtrtol=7 chgtol=1e-13
 
 .control
 set num_threads=1

@@ -52,7 +52,11 @@ cw_vin vin 0 10f
 vvin vin_src 0 pwl(0 {vfirst} 250u {vfirst} 250.1u {vsample} 310.2u {vsample} 310.3u {vafter})
 rvin vin_src vin 1k
 
-.option method=gear reltol=1e-4
+* reltol=1e-3 chgtol=1e-13: with law_ref's switched capacitor at the count
+* clock the bench at reltol 1e-4 and the default chgtol ran past 30 minutes at
+* ss_cold. against a run at reltol 1e-4 with chgtol 1e-13 (20 minutes), every
+* hold row at ss_cold moved by 0.0003 mV at most, in a quarter of the time
+.option method=gear reltol=1e-3 chgtol=1e-13
 
 .control
 set num_threads=1

@@ -54,7 +54,11 @@ xcmp vdd 0 ib_cmp ramp vheld cmp comparator
 * reltol is relaxed to 1e-3: law_ref's clock edges took the run at 1e-4 past
 * 20 minutes at tt. on law_ref's first sizing in the converter, the law's
 * amplitude and scale at tt moved by 0.1% at most between the two settings
-.option method=gear reltol=1e-3
+* chgtol=1e-13: the default 1e-14 C of charge error set the time step at every
+* clock edge; with it the law's centre, scale and amplitude, the finest step,
+* the reach and the comparator's excess at tt moved by 0.4% at most, in a third
+* of the time
+.option method=gear reltol=1e-3 chgtol=1e-13
 
 .control
 set num_threads=1
