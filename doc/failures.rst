@@ -400,3 +400,16 @@ Second ramp late at ss_cold
    second ramp after reset still crossed 16 counts late (``hold`` bench, ss_cold),
    and the hold bench judged the second conversion. It judges the third, as
    the logic loads no code before the fourth.
+
+Benches past their time-outs with the law reference
+   With law_ref in the decks, the hold bench at reltol 1e-4 had not finished
+   after 30 minutes at ss_cold (``hold`` bench, ss_cold), a ramp bench run
+   took 8 to 10 minutes and the convert bench 644 s at tt. The switched
+   capacitor's edges at every count set the time step through the default
+   charge tolerance of 1e-14 C: a 150 us cut of the ramp deck at ss_cold, run
+   alone, took 20,401 time points (5,882 rejected) against 9,602 with an
+   ideal current in law_ref's place, and 7,604 (20 rejected) with chgtol
+   1e-13. Every deck that holds law_ref runs at chgtol 1e-13 and the hold
+   bench at reltol 1e-3; each deck states what moved against the tighter
+   settings (codes unchanged, the ramp's figures within 0.4%, the hold's rows
+   within 0.0003 mV), and the convert bench at tt took 128 s.
