@@ -428,3 +428,26 @@ plan would fail. Each change was checked by the benches named.
      - With two gates the routed logic drew 7.25 uW and the total power goal
        missed 12 uW.
      - ``flow`` bench (power_uw) and the total_power_uw goal.
+   * - I_INT comes from law_ref, a 1:8 PMOS pair whose degeneration is a
+       MIM of about 205 fF switched at the count clock: 47.5 nA at 27 C,
+       proportional to absolute temperature and to the MIM's corner, onto
+       14.4 pF of C_INT. R_L is 60 kOhm (rppd 1 by 234 um), the pairs carry
+       111 nA and the ramp node has 10 pF.
+     - With a fixed I_INT the sinh argument at the ramp's ends followed U_T
+       and C_INT, and the reach moved 1.93 to 1 over the crossings (W4). The
+       switched capacitor makes the argument rest on a device ratio, the
+       count and a MIM ratio; the larger current on the larger capacitor
+       and the filtered ramp node bring the noise below 100 uV (W5).
+     - ``law_ref`` bench at every corner and at 0 and 70 C; ``ramp`` bench
+       (reach_spread, reach_temperature, step_ratio_margin, finest_step,
+       weak_packet); ``noise`` bench (noise_budget); ``model`` bench.
+   * - The logic loads no code from the first three conversions after
+       reset.
+     - The ramp chain settles over whole conversions after power-up, and the
+       first code was flagged valid (W1).
+     - ``first_code`` bench at every corner; ``logic`` bench.
+   * - Every deck that holds law_ref runs at chgtol 1e-13, and the hold
+       bench at reltol 1e-3.
+     - The switched capacitor's edges set the time step through the default
+       charge tolerance, and the hold bench ran past its time-out.
+     - Comparisons stated in each deck; failure log.
