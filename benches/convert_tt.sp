@@ -34,8 +34,8 @@ xadc vdd 0 iref vref vin_cmp clk_in rst_in
 * chgtol=1e-13: law_ref's switched capacitor made the time step follow the
 * default 1e-14 C of charge error at every clock edge; the convert bench at tt
 * latched the same codes with it, and its power moved by 0.6%, in a fifth of
-* the time
-.option method=gear reltol=1e-3 xtrtol=7 chgtol=1e-13
+* the time; rshunt=1e12, as in the ramp bench, against a time step too small
+.option method=gear reltol=1e-3 xtrtol=7 chgtol=1e-13 rshunt=1e12
 
 .control
 set num_threads=1

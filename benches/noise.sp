@@ -244,7 +244,9 @@ set vmid_uv = $&n
 * thermal and flicker, integrated on the capacitor from the end of reset to
 * the centre count: charge variance is the current spectrum through the
 * window sin^2(pi f T)/(pi f)^2 with T = 65 us
-if $source_current < 30e-9 | $source_current > 60e-9
+* the source carries 47.5 nA at 27 C, scaled by absolute temperature and the
+* MIM's corner: about 39 nA at 0 C with the MIM at 0.9, 60 nA at 70 C at 1.1
+if $source_current < 30e-9 | $source_current > 75e-9
   echo "noise: integrator source current off, operating point not trusted"
   quit 1
 end

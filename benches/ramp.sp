@@ -58,7 +58,10 @@ xcmp vdd 0 ib_cmp ramp vheld cmp comparator
 * clock edge; with it the law's centre, scale and amplitude, the finest step,
 * the reach and the comparator's excess at tt moved by 0.4% at most, in a third
 * of the time
-.option method=gear reltol=1e-3 chgtol=1e-13
+* rshunt=1e12 gives every node 1 pA per volt to ground: with chgtol at 1e-13
+* alone the run at ss, 0 C, 1.08 V with passives bcs stopped on a time step too
+* small at 152.5 us, at the edge that starts the predischarge
+.option method=gear reltol=1e-3 chgtol=1e-13 rshunt=1e12
 
 .control
 set num_threads=1
