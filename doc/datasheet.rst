@@ -49,7 +49,12 @@ the code of the count in which the ramp first reaches it, close to
 k0 + ks·asinh((x − V0)/A). The four constants move with process, supply and
 temperature. The model bench fits them to each corner's ramp, weighting every
 residual by the inverse of its local step so that the fine steps near the
-centre rule the fit, and the fitted laws are given with the results.
+centre rule the fit, and the fitted laws are given with the results. The
+ramp is not a pure sinh: with the load's 0.6 us lag and the pairs' own
+mismatch of slope between the ends, it departs from the fitted law by up to
+about a count. The model's comparator therefore trips on the measured ramp,
+while codes are read back through the fitted law as a receiver would, so the
+misfit is part of the model's SNDR.
 
 Conversion phases
 ~~~~~~~~~~~~~~~~~

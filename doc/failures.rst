@@ -413,3 +413,16 @@ Benches past their time-outs with the law reference
    bench at reltol 1e-3; each deck states what moved against the tighter
    settings (codes unchanged, the ramp's figures within 0.4%, the hold's rows
    within 0.0003 mV), and the convert bench at tt took 128 s.
+
+Model levels off by a count on the sinh law
+   With the re-centred ramp, whose finest step is 0.33 mV, the model's levels
+   missed the whole converter's by up to 1.02 local steps at ff_hot (0.90 at
+   tt, 0.94 at ss_cold; ``model`` bench, model_agreement against at most 1).
+   The model tripped its comparator on the fitted sinh law, and the measured
+   ramp departs from that law by up to 0.9 of a count (at ff_hot +0.8 counts
+   at count 13, -0.8 at 64, +0.9 at 100), which the finer steps no longer
+   hide. The comparator now trips on the measured ramp (the law plus its
+   residual at each count), and codes are still read back through the law.
+   On the same runs, read again offline, the worst level error fell to 0.40,
+   0.76 and 0.28 local steps at tt, ss_cold and ff_hot, and the least SNDR
+   moved from 24.62, 24.23 and 24.73 dB to 24.54, 24.53 and 25.04 dB.

@@ -5,17 +5,17 @@ from measure.records import RecordError
 from measure.waveform import read_table
 from model.comparator import Comparator
 from model.hold import Hold
-from model.law import fit_in_counts
+from model.law import measured_ramp
 
 COMPARATOR_CASES = ("centre", "end", "centre_low", "end_low", "centre_high", "end_high")
 HOLD_CASES = ("low", "centre", "high")
 DROOP_CASES = ("up", "down")
 
 
-def law_from(table, start):
-    """Sinh law fitted in counts to the ramp bench's v(ramp) table, count 0 at `start`."""
+def ramp_from(table, start):
+    """The ramp bench's v(ramp) at each count, with the sinh law fitted to it in counts."""
     data = read_table(table, columns=2, min_rows=COUNTS)
-    return fit_in_counts(check_ramp(samples_from_waveform(data[:, 0], data[:, 1], start)))
+    return measured_ramp(check_ramp(samples_from_waveform(data[:, 0], data[:, 1], start)))
 
 
 def comparator_from(record):

@@ -88,9 +88,10 @@ def block_runs(run):
 
 
 def fit(run, logs):
-    law = blocks.law_from(run / "ramp" / "ramp.txt", RAMP_START)
+    ramp = blocks.ramp_from(run / "ramp" / "ramp.txt", RAMP_START)
     return Converter(
-        law=law,
+        law=ramp.law,
+        ramp=ramp,
         comparator=blocks.comparator_from(Record(logs["comparator"])),
         hold=blocks.hold_from(Record(logs["hold"])),
         noise=blocks.noise_from(Record(logs["noise"])),

@@ -5,12 +5,14 @@ earlier (count 502 of the frame before), and the comparator's edge falls at
 the count position p where the ramp has passed the held input by the
 comparator's excess:
 
-    law(p) - excess(law(p), slope(p)) = v_held + noise
+    ramp(p) - excess(ramp(p), slope(p)) = v_held + noise
 
-An edge in count k latches code k, an edge before count 0 gives code 0 and
-none by count 256 gives code 255. Noise is Gaussian, referred to the
-comparator's input, one draw a conversion. A code is read back as the law's
-value at the middle of its count.
+The ramp is the measured one where a bench gave it (the law plus its
+residual), and the law itself otherwise. An edge in count k latches code k,
+an edge before count 0 gives code 0 and none by count 256 gives code 255.
+Noise is Gaussian, referred to the comparator's input, one draw a
+conversion. A code is read back as the law's value at the middle of its
+count.
 """
 
 from dataclasses import dataclass
@@ -37,11 +39,13 @@ class Converter:
     comparator: Comparator
     hold: Hold
     noise: float = 0.0
+    ramp: object = None
 
     def trip_voltage(self, position):
         """Held voltage whose output edge falls at the given count position."""
-        ramp = self.law(position)
-        slope = self.law.slope(position) / PERIOD
+        shape = self.law if self.ramp is None else self.ramp
+        ramp = shape(position)
+        slope = shape.slope(position) / PERIOD
         return ramp - self.comparator.excess(ramp, slope)
 
     @cached_property

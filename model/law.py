@@ -41,6 +41,57 @@ class SinhLaw:
         return self.centre + self.scale * np.arcsinh((volts - self.offset) / self.amplitude)
 
 
+@dataclass(frozen=True)
+class MeasuredRamp:
+    """The ramp as a bench measured it: the fitted law plus its residual at each count.
+
+        v(p) = law(p) + r(p)
+
+    r is the measured ramp less the law at counts 0 to 255, linear between
+    counts and carried on at its end slopes beyond them, so the ramp's slope
+    has no jump at the ends. The comparator trips on
+    this ramp, while codes are read back through the law alone, so the law's
+    misfit counts as the converter's own error.
+    """
+
+    law: SinhLaw
+    residuals: tuple
+
+    def __post_init__(self):
+        residuals = np.asarray(self.residuals, dtype=float)
+        if residuals.ndim != 1 or residuals.size < 2 or not np.all(np.isfinite(residuals)):
+            raise ValueError("the ramp needs a finite residual at two counts or more")
+
+    def _table(self):
+        residuals = np.asarray(self.residuals, dtype=float)
+        return np.arange(residuals.size, dtype=float), residuals
+
+    def _residual(self, counts):
+        at, residuals = self._table()
+        gradient = np.gradient(residuals)
+        inside = np.interp(counts, at, residuals)
+        below = residuals[0] + gradient[0] * (counts - at[0])
+        above = residuals[-1] + gradient[-1] * (counts - at[-1])
+        return np.where(counts < at[0], below, np.where(counts > at[-1], above, inside))
+
+    def __call__(self, counts):
+        counts = np.asarray(counts, dtype=float)
+        return self.law(counts) + self._residual(counts)
+
+    def slope(self, counts):
+        """dv/dk, in volts a count: the law's slope and the residual's."""
+        counts = np.asarray(counts, dtype=float)
+        at, residuals = self._table()
+        return self.law.slope(counts) + np.interp(counts, at, np.gradient(residuals))
+
+
+def measured_ramp(samples, passes=3):
+    """The law fitted in counts to the samples, with the samples' residual against it."""
+    samples = np.asarray(samples, dtype=float)
+    law = fit_in_counts(samples, passes)
+    return MeasuredRamp(law, tuple(samples - law(np.arange(samples.size, dtype=float))))
+
+
 def _linear_fit(counts, samples, centre, scale, weights):
     basis = np.column_stack([np.ones_like(counts), np.sinh((counts - centre) / scale)])
     coefficients, *_ = np.linalg.lstsq(basis * weights[:, None], samples * weights, rcond=None)

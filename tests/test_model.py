@@ -9,7 +9,7 @@ from model import spectrum
 from model.comparator import Comparator, constant
 from model.converter import COUNTS, FRAME_COUNTS, HOLD_OPENS, PERIOD, Converter, ideal
 from model.hold import Hold
-from model.law import SinhLaw
+from model.law import MeasuredRamp, SinhLaw, measured_ramp
 from model.sine import RATE, Point, frequencies, sine, sweep, worst
 
 RECORD = 4096
@@ -176,6 +176,36 @@ def test_an_edge_in_count_k_gives_code_k():
 
 def test_codes_come_back_at_the_middle_of_their_count():
     assert ideal(TT_LAW).reconstruct([0, 128]) == pytest.approx(TT_LAW(np.array([0.5, 128.5])))
+
+
+def test_measured_ramp_is_the_law_plus_its_residual():
+    counts = np.arange(COUNTS, dtype=float)
+    bump = 0.3e-3 * np.sin(2 * np.pi * counts / COUNTS)
+    ramp = measured_ramp(TT_LAW(counts) + bump)
+    assert ramp(counts) == pytest.approx(TT_LAW(counts) + bump, abs=1e-12)
+    assert ramp(np.array([10.5])) == pytest.approx((ramp(np.array([10.0])) + ramp(np.array([11.0]))) / 2, rel=1e-3)
+
+
+def test_measured_ramp_carries_on_at_its_end_slopes():
+    residuals = np.linspace(0.0, -2e-3, COUNTS)
+    ramp = MeasuredRamp(TT_LAW, tuple(residuals))
+    step = residuals[1] - residuals[0]
+    beyond = np.array([-4.0, 259.0])
+    assert ramp(beyond) - TT_LAW(beyond) == pytest.approx([-4 * step, residuals[-1] + 4 * step], abs=1e-12)
+    assert ramp.slope(beyond) == pytest.approx(TT_LAW.slope(beyond) + step, rel=1e-9)
+
+
+def test_comparator_trips_on_the_measured_ramp_and_codes_come_back_on_the_law():
+    residuals = np.full(COUNTS, 0.5e-3)
+    ramp = MeasuredRamp(TT_LAW, tuple(residuals))
+    converter = Converter(law=TT_LAW, ramp=ramp, comparator=constant(0.0), hold=Hold((0.0, 1.0), (0.0, 0.0)))
+    assert converter.levels(np.array([20, 128])) == pytest.approx(TT_LAW(np.array([20, 128])) + 0.5e-3, abs=1e-12)
+    assert converter.reconstruct([128]) == pytest.approx(TT_LAW(np.array([128.5])))
+
+
+def test_a_ramp_with_too_few_residuals_is_refused():
+    with pytest.raises(ValueError):
+        MeasuredRamp(TT_LAW, (0.0,))
 
 
 def test_comparator_interpolates_in_log_slope_and_level():
