@@ -62,14 +62,17 @@ test: cosim layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # each block's shortest bench at the crossings, then the centre bench's reach
-# over 30 mismatch samples; outside CI
+# over 30 mismatch samples, the second run even when the first misses a row;
+# fails if either does; outside CI
 CROSSINGS := ss_cold_bcs,ff_hot_low_wcs
 
 crossings: cosim layout
+	status=0; \
 	signoff sim benches/crossings.toml ramp loop noise comparator hold \
-		--corner $(CROSSINGS) --samples 0 --out $(BUILD_DIR)/crossings/blocks
+		--corner $(CROSSINGS) --samples 0 --out $(BUILD_DIR)/crossings/blocks || status=1; \
 	signoff sim benches/crossings.toml centre \
-		--corner $(CROSSINGS) --out $(BUILD_DIR)/crossings/centre
+		--corner $(CROSSINGS) --out $(BUILD_DIR)/crossings/centre || status=1; \
+	exit $$status
 
 # datasheet plots and results table, from the last sign-off run of both
 # configurations
