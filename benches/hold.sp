@@ -20,8 +20,11 @@ iref vdd iref 100n
 
 * count clock, a smooth 4.096 MHz square inverted through a kit inverter, so
 * that law_ref's clock rises 0.45 ns after each count starts, as the
-* converter's buffered clock does
-bclk clk_in 0 v = {vdd} / 2 * (1 + tanh(60 * sin(2 * pi * 4.096e6 * time - 0.0115 + pi)))
+* converter's buffered clock does. the source's edges take 4.3 ns from 10 to
+* 90%, and the inverter sharpens them: with 1.4 ns edges and chgtol at 1e-13
+* the extracted sinh cell's run at ss_cold stopped on a time step too small
+* at node clk
+bclk clk_in 0 v = {vdd} / 2 * (1 + tanh(20 * sin(2 * pi * 4.096e6 * time - 0.0115 + pi)))
 xclk clk clk_in vdd 0 sg13g2_inv_1
 
 * reset 0-111, predischarge 112-245, pre-roll and ramp 246-511, track 0-245

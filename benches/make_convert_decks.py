@@ -77,10 +77,12 @@ vdd vdd 0 pwl(0 0 {us(SUPPLY_RISE)} {{vdd}})
 vvref vref 0 {{vref}}
 iref vdd iref 100n
 * the clock is a smooth 4.096 MHz square with real edges (10 to 90 % in
-* 1.4 ns, mid-rise 0.45 ns after each period starts, 50 % duty): a pulse
+* 4.3 ns, mid-rise 0.45 ns after each period starts, 50 % duty): a pulse
 * source's corners are breakpoints, each restarting the time step from its
-* smallest, and held about three quarters of all time points
-bclk clk_in 0 v = {{vdd}} / 2 * (1 + tanh(60 * sin(2 * pi * 4.096e6 * time - 0.0115)))
+* smallest, and held about three quarters of all time points. the top
+* netlist's clock inverters sharpen the edges; 1.4 ns edges with chgtol at
+* 1e-13 stopped the ramp bench on a time step too small at node clk
+bclk clk_in 0 v = {{vdd}} / 2 * (1 + tanh(20 * sin(2 * pi * 4.096e6 * time - 0.0115)))
 vrst rst_in 0 {reset_line}
 vsig sig 0 {input_steps(levels, moves, release)}
 rsig sig vin_cmp 1k

@@ -426,3 +426,14 @@ Model levels off by a count on the sinh law
    On the same runs, read again offline, the worst level error fell to 0.40,
    0.76 and 0.28 local steps at tt, ss_cold and ff_hot, and the least SNDR
    moved from 24.62, 24.23 and 24.73 dB to 24.54, 24.53 and 25.04 dB.
+
+Time steps too small with the looser charge tolerance
+   At chgtol 1e-13 two runs stopped on a time step too small: the ramp bench
+   at ss, 0 C, 1.08 V with passives bcs at 152.5 us (node iref), and the
+   sinh cell sign-off's extracted ramp bench at ss_cold at 293.8 us (node
+   clk, on the first clean-clone run of this design). Both were reproduced
+   alone. rshunt 1e12 cleared the first; the second needed the benches'
+   clock source softened from 1.4 to 4.3 ns edges (a kit inverter still
+   sharpens them), and passed with it, as it did at chgtol 5e-14 or trtol 3.
+   The decks with law_ref keep chgtol 1e-13 and rshunt 1e12 and take the
+   softer clock source.
