@@ -19,7 +19,9 @@ iref vdd iref 100n
 * source's corners are breakpoints, each restarting the time step from its
 * smallest, and held about three quarters of all time points. the top
 * netlist's clock inverters sharpen the edges; 1.4 ns edges with chgtol at
-* 1e-13 stopped the ramp bench on a time step too small at node clk
+* 1e-13 stopped the ramp bench on a time step too small at node clk. against
+* 1.4 ns edges the convert bench at tt latched the same codes, and the power
+* rose by 0.07 uW (1.3%), the first clock inverter's current on the slower edge
 bclk clk_in 0 v = {vdd} / 2 * (1 + tanh(20 * sin(2 * pi * 4.096e6 * time - 0.0115)))
 vrst rst_in 0 pwl(0 0 10.0000u {vdd} 10.0010u 0)
 vsig sig 0 pwl(0 0.3 532.7539u 0.3 532.8539u 0.325 657.7539u 0.325 657.8539u 0.35 782.7539u 0.35 782.8539u 0.375 907.7539u 0.375 907.8539u 0.4 1032.7539u 0.4 1032.8539u 0.425 1157.7539u 0.425 1157.8539u 0.45 1282.7539u 0.45 1282.8539u 0.475 1407.7539u 0.475 1407.8539u 0.5 1532.7539u 0.5 1532.8539u 0.25 1657.7539u 0.25 1657.8539u 0.55)
