@@ -20,11 +20,8 @@ iref vdd iref 100n
 
 * count clock, a smooth 4.096 MHz square inverted through a kit inverter, so
 * that law_ref's clock rises 0.45 ns after each count starts, as the
-* converter's buffered clock does. the source's edges take 4.3 ns from 10 to
-* 90%, and the inverter sharpens them: with 1.4 ns edges and chgtol at 1e-13
-* the extracted sinh cell's run at ss_cold stopped on a time step too small
-* at node clk
-bclk clk_in 0 v = {vdd} / 2 * (1 + tanh(20 * sin(2 * pi * 4.096e6 * time - 0.0115 + pi)))
+* converter's buffered clock does
+bclk clk_in 0 v = {vdd} / 2 * (1 + tanh(60 * sin(2 * pi * 4.096e6 * time - 0.0115 + pi)))
 xclk clk clk_in vdd 0 sg13g2_inv_1
 
 * reset 0-111, predischarge 112-245, pre-roll and ramp 246-511, track 0-245
@@ -55,13 +52,14 @@ cw_vin vin 0 10f
 vvin vin_src 0 pwl(0 {vfirst} 250u {vfirst} 250.1u {vsample} 310.2u {vsample} 310.3u {vafter})
 rvin vin_src vin 1k
 
-* reltol=1e-3 chgtol=1e-13: with law_ref's switched capacitor at the count
-* clock the bench at reltol 1e-4 and the default chgtol ran past 30 minutes at
-* ss_cold. against a run at reltol 1e-4 with chgtol 1e-13 (20 minutes), every
-* hold row at ss_cold moved by 0.0003 mV at most, in a quarter of the time
-* rshunt=1e12, as in the ramp bench, against a time step too small; on the
-* 34 pF hold capacitor its 0.4 pA moves the held input by 1 uV in a hold
-.option method=gear reltol=1e-3 chgtol=1e-13 rshunt=1e12
+* reltol=1e-3: with law_ref's switched capacitor at the count clock the bench
+* at reltol 1e-4 and the default chgtol ran past 30 minutes at ss_cold.
+* against a run at reltol 1e-4 with chgtol 1e-13 (20 minutes), the run at
+* 1e-3 moved every hold row at ss_cold by 0.0003 mV at most, in a quarter of
+* the time. chgtol, trtol and rshunt as in the ramp bench, against a time step
+* too small; on the 34 pF hold capacitor rshunt's 0.4 pA moves the held input
+* by 1 uV in a hold
+.option method=gear reltol=1e-3 chgtol=5e-14 trtol=3 rshunt=1e12
 
 .control
 set num_threads=1

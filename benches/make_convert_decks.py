@@ -77,14 +77,10 @@ vdd vdd 0 pwl(0 0 {us(SUPPLY_RISE)} {{vdd}})
 vvref vref 0 {{vref}}
 iref vdd iref 100n
 * the clock is a smooth 4.096 MHz square with real edges (10 to 90 % in
-* 4.3 ns, mid-rise 0.45 ns after each period starts, 50 % duty): a pulse
+* 1.4 ns, mid-rise 0.45 ns after each period starts, 50 % duty): a pulse
 * source's corners are breakpoints, each restarting the time step from its
-* smallest, and held about three quarters of all time points. the top
-* netlist's clock inverters sharpen the edges; 1.4 ns edges with chgtol at
-* 1e-13 stopped the ramp bench on a time step too small at node clk. against
-* 1.4 ns edges the convert bench at tt latched the same codes, and the power
-* rose by 0.07 uW (1.3%), the first clock inverter's current on the slower edge
-bclk clk_in 0 v = {{vdd}} / 2 * (1 + tanh(20 * sin(2 * pi * 4.096e6 * time - 0.0115)))
+* smallest, and held about three quarters of all time points
+bclk clk_in 0 v = {{vdd}} / 2 * (1 + tanh(60 * sin(2 * pi * 4.096e6 * time - 0.0115)))
 vrst rst_in 0 {reset_line}
 vsig sig 0 {input_steps(levels, moves, release)}
 rsig sig vin_cmp 1k
@@ -97,11 +93,12 @@ xadc vdd 0 iref vref vin_cmp clk_in rst_in
 * the XSPICE bridges make ngspice cut trtol to 1, which costs every analog
 * edge several times its time steps; xtrtol=7 restores the analog default and
 * left the codes of the three-conversion run at tt unchanged in 0.41 of the time
-* chgtol=1e-13: law_ref's switched capacitor made the time step follow the
-* default 1e-14 C of charge error at every clock edge; the convert bench at tt
-* latched the same codes with it, and its power moved by 0.6%, in a fifth of
-* the time; rshunt=1e12, as in the ramp bench, against a time step too small
-.option method=gear reltol=1e-3 xtrtol=7 chgtol=1e-13 rshunt=1e12
+* chgtol=5e-14: law_ref's switched capacitor made the time step follow the
+* default 1e-14 C of charge error at every clock edge; at 1e-13 the convert
+* bench at tt latched the same codes, and its power moved by 0.6%, in a fifth
+* of the time. 5e-14 and rshunt=1e12, as in the ramp bench, against a time step
+* too small
+.option method=gear reltol=1e-3 xtrtol=7 chgtol=5e-14 rshunt=1e12
 
 .control
 set num_threads=1

@@ -25,11 +25,8 @@ iref vdd iref 100n
 
 * count clock, a smooth 4.096 MHz square inverted through a kit inverter, so
 * that law_ref's clock rises 0.45 ns after each count starts, as the
-* converter's buffered clock does. the source's edges take 4.3 ns from 10 to
-* 90%, and the inverter sharpens them: with 1.4 ns edges and chgtol at 1e-13
-* the extracted sinh cell's run at ss_cold stopped on a time step too small
-* at node clk
-bclk clk_in 0 v = {vdd} / 2 * (1 + tanh(20 * sin(2 * pi * 4.096e6 * time - 0.0115 + pi)))
+* converter's buffered clock does
+bclk clk_in 0 v = {vdd} / 2 * (1 + tanh(60 * sin(2 * pi * 4.096e6 * time - 0.0115 + pi)))
 xclk clk clk_in vdd 0 sg13g2_inv_1
 
 * reset 0-111, predischarge 112-245, pre-roll and ramp 246-511; the hold
@@ -57,14 +54,15 @@ xcmp vdd 0 ib_cmp ramp vheld cmp comparator
 * reltol is relaxed to 1e-3: law_ref's clock edges took the run at 1e-4 past
 * 20 minutes at tt. on law_ref's first sizing in the converter, the law's
 * amplitude and scale at tt moved by 0.1% at most between the two settings
-* chgtol=1e-13: the default 1e-14 C of charge error set the time step at every
-* clock edge; with it the law's centre, scale and amplitude, the finest step,
-* the reach and the comparator's excess at tt moved by 0.4% at most, in a third
-* of the time
-* rshunt=1e12 gives every node 1 pA per volt to ground: with chgtol at 1e-13
-* alone the run at ss, 0 C, 1.08 V with passives bcs stopped on a time step too
-* small at 152.5 us, at the edge that starts the predischarge
-.option method=gear reltol=1e-3 chgtol=1e-13 rshunt=1e12
+* chgtol=5e-14: the default 1e-14 C of charge error set the time step at every
+* clock edge. at 1e-13 the law's centre, scale and amplitude, the finest step,
+* the reach and the comparator's excess at tt moved by 0.4% at most against
+* the default, in a third of the time, but three runs stopped on a time step
+* too small at a clock edge (the failure log); 5e-14 alone and trtol=3 alone
+* each passed all three again, and both are kept
+* rshunt=1e12 gives every node 1 pA per volt to ground, which cleared one of
+* them alone
+.option method=gear reltol=1e-3 chgtol=5e-14 trtol=3 rshunt=1e12
 
 .control
 set num_threads=1

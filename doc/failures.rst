@@ -428,12 +428,16 @@ Model levels off by a count on the sinh law
    moved from 24.62, 24.23 and 24.73 dB to 24.54, 24.53 and 25.04 dB.
 
 Time steps too small with the looser charge tolerance
-   At chgtol 1e-13 two runs stopped on a time step too small: the ramp bench
-   at ss, 0 C, 1.08 V with passives bcs at 152.5 us (node iref), and the
-   sinh cell sign-off's extracted ramp bench at ss_cold at 293.8 us (node
-   clk, on the first clean-clone run of this design). Both were reproduced
-   alone. rshunt 1e12 cleared the first; the second needed the benches'
-   clock source softened from 1.4 to 4.3 ns edges (a kit inverter still
-   sharpens them), and passed with it, as it did at chgtol 5e-14 or trtol 3.
-   The decks with law_ref keep chgtol 1e-13 and rshunt 1e12 and take the
-   softer clock source.
+   At chgtol 1e-13 three runs stopped on a time step too small at a clock
+   edge: the ramp bench at ss, 0 C, 1.08 V with passives bcs at 152.5 us
+   (node iref), the sinh cell sign-off's extracted ramp bench at ss_cold at
+   293.8 us (node clk, on a clean-clone run), and one of the 60 centre
+   samples of ``make crossings`` (ff_hot_low_wcs, sample 14, node clk). Each
+   was reproduced alone. rshunt 1e12 cleared the first only. Clock sources
+   with 4.3 ns edges in place of 1.4 ns cleared the second, but they slowed
+   law_ref's settling at ss_cold: the ramp bench's fourth conversion then
+   lagged the sixth by 2.2 counts at its start (0.02 with the sharper clock),
+   and the model missed the whole converter by 1.94 local steps there, so
+   that change was taken back. chgtol 5e-14 alone and trtol 3 alone each
+   passed all three runs; the ramp and hold benches keep both with rshunt
+   1e12, and the whole-converter decks chgtol 5e-14 with rshunt 1e12.
