@@ -56,10 +56,10 @@ rvin vin_src vin 1k
 * at reltol 1e-4 and the default chgtol ran past 30 minutes at ss_cold.
 * against a run at reltol 1e-4 with chgtol 1e-13 (20 minutes), the run at
 * 1e-3 moved every hold row at ss_cold by 0.0003 mV at most, in a quarter of
-* the time. chgtol, trtol and rshunt as in the ramp bench, against a time step
-* too small; on the 34 pF hold capacitor rshunt's 0.4 pA moves the held input
-* by 1 uV in a hold
-.option method=gear reltol=1e-3 chgtol=5e-14 trtol=3 rshunt=1e12
+* the time. chgtol and rshunt as in the ramp bench, against a time step too
+* small; on the 34 pF hold capacitor rshunt's 0.4 pA moves the held input by
+* 1 uV in a hold
+.option method=gear reltol=1e-3 chgtol=5e-14 rshunt=1e12
 
 .control
 set num_threads=1

@@ -58,11 +58,10 @@ xcmp vdd 0 ib_cmp ramp vheld cmp comparator
 * clock edge. at 1e-13 the law's centre, scale and amplitude, the finest step,
 * the reach and the comparator's excess at tt moved by 0.4% at most against
 * the default, in a third of the time, but three runs stopped on a time step
-* too small at a clock edge (the failure log); 5e-14 alone and trtol=3 alone
-* each passed all three again, and both are kept
+* too small at a clock edge (the failure log); 5e-14 passed all three again
 * rshunt=1e12 gives every node 1 pA per volt to ground, which cleared one of
 * them alone
-.option method=gear reltol=1e-3 chgtol=5e-14 trtol=3 rshunt=1e12
+.option method=gear reltol=1e-3 chgtol=5e-14 rshunt=1e12
 
 .control
 set num_threads=1

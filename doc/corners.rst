@@ -395,3 +395,145 @@ failure log keeps the case.
 The 3 sigma rows give the bounds about the mean over the 30 samples. The
 smallest margins are reach_high at ff_hot_low_wcs (8.5 mV) and centre_offset
 at ss_cold_bcs (1.42 mV).
+
+Fifth run: the law held flat
+----------------------------
+
+The integrator's current now comes from law_ref (47.5 nA at 27 C onto
+14.4 pF), R_L is 60 kOhm with 10 pF on the ramp node, and the pairs carry
+111 nA. ``make crossings`` on this machine ran the design and decks of
+commit 8e25572, with chgtol 1e-13 and rshunt 1e12 in the decks that hold
+law_ref: the block benches in 5 min 55 s and the centre bench in 40 min 53 s,
+beside a sign-off run. The decks have since been tightened to chgtol 5e-14
+against time steps too small (see the failure log); the figures
+below are from the run at 1e-13. The ramp bench also ran each crossing at 0
+and 70 C, since the
+reach_temperature row carries them; those runs are recorded, not judged.
+
+A run before it, at chgtol 1e-13 alone, stopped on a time step too small in
+the ramp bench at ss_cold_bcs and on the noise bench's current guard (60 nA
+allowed, about 60 nA drawn) at ff_hot_low_wcs; both were mended before this
+run and the failure log keeps the first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - row
+     - ss_cold_bcs
+     - ff_hot_low_wcs
+     - status
+   * - ramp span (ramp bench)
+     - 0.281 to 0.514 V
+     - 0.250 to 0.568 V
+     - recorded
+   * - law centre and scale (counts)
+     - 128.7, 43.7
+     - 125.3, 43.3
+     - recorded
+   * - law amplitude
+     - 12.73 mV
+     - 17.05 mV
+     - recorded
+   * - step_ratio (3 to 12) and step_ratio_margin (3.45 to 10.4)
+     - 8.37 to 8.53
+     - 7.56 to 9.68
+     - met
+   * - missing_codes (0)
+     - 0
+     - 0
+     - met
+   * - step_to_law (at least 0.3)
+     - 0.866
+     - 0.737
+     - met
+   * - finest step (the finest_step row, 0.35 mV, is judged at tt)
+     - 0.292 mV
+     - 0.394 mV
+     - recorded
+   * - weak_packet (at least 18 codes)
+     - 24
+     - 19
+     - met
+   * - reach_spread (117 to 152 mV)
+     - **116.2 mV**
+     - **158.7 mV**
+     - **missed**
+   * - mean reach at 0 and 70 C (recorded)
+     - 116.2 and 118.8 mV
+     - 148.9 and 158.7 mV
+     - recorded
+   * - noise (at most 150 uV) and noise_budget (at most 100 uV)
+     - 80.0 uV (V_MID 28.0 uV)
+     - 90.5 uV (V_MID 28.4 uV)
+     - met
+   * - loop_margin (at least 45 deg)
+     - 48.87 deg
+     - 71.05 deg
+     - met
+   * - hold_kick at 0.40 V (within 2 mV)
+     - 0.262 mV
+     - 0.266 mV
+     - met
+   * - kick at 0.30 and 0.50 V (recorded)
+     - 0.059 and 0.479 mV
+     - 0.092 and 0.443 mV
+     - recorded
+   * - hold_pedestal (within 2 mV)
+     - -0.0060 mV
+     - -0.0042 mV
+     - met
+   * - hold_pedestal_span (within 0.12 mV)
+     - -0.0145 mV
+     - -0.0028 mV
+     - met
+   * - hold_droop (within 0.12 mV)
+     - -0.0283 to -0.0159 mV
+     - -0.0870 to 0.0028 mV
+     - met
+   * - hold_settling (within 0.12 mV)
+     - -0.0158 to -0.0017 mV
+     - -0.0039 to -0.0015 mV
+     - met
+   * - comparator_delay (within 0.15 us)
+     - 0.129 us
+     - 0.053 us
+     - met
+   * - comparator_headroom (at least 100 mV)
+     - 110.3 mV
+     - 249.8 mV
+     - met
+   * - centre_offset (within 8 mV at 3 sigma, 30 samples)
+     - -3.95 to 2.74 mV
+     - -4.87 to 2.46 mV (29 samples)
+     - met
+   * - reach_low (at least 100 mV at 3 sigma)
+     - **98.7 mV** (samples 108.2 to 132.2 mV, sigma 6.85 mV)
+     - 132.8 mV
+     - **missed** at ss_cold_bcs
+   * - reach_high (at least 100 mV at 3 sigma)
+     - **88.4 mV** (samples 95.8 to 130.7 mV, sigma 7.60 mV)
+     - 142.4 mV
+     - **missed** at ss_cold_bcs
+
+The 3 sigma rows give the bounds about the mean over the samples. At
+ff_hot_low_wcs one of the 30 centre samples (sample 14) stopped on a time
+step too small at a clock edge, so its statistics are over 29; the failure
+log keeps the case.
+
+The law holds flat: its scale stays within 43.3 to 43.7 counts at both
+crossings against 43.9 at tt, so the sinh argument at the ends no longer
+moves with U_T or with C_INT. What is left is the law's amplitude, 2·I_B·R_L:
+the pairs' current comes from the fixed reference current, so the amplitude
+follows R_L's corner, 12.7 mV with passives bcs against 17.1 mV with wcs.
+The mean reach spans 116.2 to 158.7 mV over the crossings and the three
+sign-off corners, 1.37 to 1, where the reach_spread limits allow 1.3; both
+crossings fall just outside them, and at ss_cold_bcs, with the smallest
+amplitude, the reach falls under 100 mV at 3 sigma on both sides. Within
+this architecture a larger amplitude or sinh argument would lift the cold
+crossing's reach but break the finest step at tt (0.347 mV against 0.35) or
+the step ratio's margin at ff_hot (10.33 against 10.4). The mend is a pair
+current drawn from VREF across an rppd of R_L's kind, so that the amplitude
+rests on a resistor ratio; it is not built yet. Every row of the
+specification's own table is met at both crossings; the misses are of the
+project's own rows.

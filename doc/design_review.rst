@@ -446,8 +446,8 @@ plan would fail. Each change was checked by the benches named.
      - The ramp chain settles over whole conversions after power-up, and the
        first code was flagged valid (W1).
      - ``first_code`` bench at every corner; ``logic`` bench.
-   * - Every deck that holds law_ref runs at chgtol 1e-13, and the hold
-       bench at reltol 1e-3.
+   * - Every deck that holds law_ref runs at chgtol 5e-14 with rshunt
+       1e12, and the hold bench at reltol 1e-3.
      - The switched capacitor's edges set the time step through the default
        charge tolerance, and the hold bench ran past its time-out.
      - Comparisons stated in each deck; failure log.

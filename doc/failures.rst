@@ -409,10 +409,11 @@ Benches past their time-outs with the law reference
    charge tolerance of 1e-14 C: a 150 us cut of the ramp deck at ss_cold, run
    alone, took 20,401 time points (5,882 rejected) against 9,602 with an
    ideal current in law_ref's place, and 7,604 (20 rejected) with chgtol
-   1e-13. Every deck that holds law_ref runs at chgtol 1e-13 and the hold
+   1e-13. Every deck that holds law_ref ran at chgtol 1e-13, and the hold
    bench at reltol 1e-3; each deck states what moved against the tighter
    settings (codes unchanged, the ramp's figures within 0.4%, the hold's rows
-   within 0.0003 mV), and the convert bench at tt took 128 s.
+   within 0.0003 mV), and the convert bench at tt took 128 s. The decks now
+   run at chgtol 5e-14 (next note).
 
 Model levels off by a count on the sinh law
    With the re-centred ramp, whose finest step is 0.33 mV, the model's levels
@@ -439,5 +440,9 @@ Time steps too small with the looser charge tolerance
    lagged the sixth by 2.2 counts at its start (0.02 with the sharper clock),
    and the model missed the whole converter by 1.94 local steps there, so
    that change was taken back. chgtol 5e-14 alone and trtol 3 alone each
-   passed all three runs; the ramp and hold benches keep both with rshunt
-   1e12, and the whole-converter decks chgtol 5e-14 with rshunt 1e12.
+   passed all three runs. trtol 3 also brought episodes in which law_ref's
+   current rose for some microseconds at ss_cold (its mirror gate up by
+   5.7 mV; the ramp bench's third and fifth conversions about two counts off
+   the sixth from count 150 on), which the runs at trtol 7 did not show, so
+   it was left out. Every deck with law_ref runs at chgtol 5e-14 with rshunt
+   1e12.
