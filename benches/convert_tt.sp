@@ -14,6 +14,9 @@ convert_tt: whole converter, nine inputs across the range and two beyond
 vdd vdd 0 pwl(0 0 10.0000u {vdd})
 vvref vref 0 {vref}
 iref vdd iref 100n
+* the reference pin's pad and wiring, about 1 pF: with the ideal source alone
+* the node iref stopped runs on a time step too small at a clock edge
+ciref iref 0 1p
 * the clock is a smooth 4.096 MHz square with real edges (10 to 90 % in
 * 1.4 ns, mid-rise 0.45 ns after each period starts, 50 % duty): a pulse
 * source's corners are breakpoints, each restarting the time step from its

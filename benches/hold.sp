@@ -17,6 +17,9 @@ vdd_hold vdd_hold 0 pwl(0 0 5u {vdd})
 vdd_cmp vdd_cmp 0 pwl(0 0 5u {vdd})
 vvref vref 0 {vref}
 iref vdd iref 100n
+* the reference pin's pad and wiring, about 1 pF: with the ideal source alone
+* the node iref stopped runs on a time step too small at a clock edge
+ciref iref 0 1p
 
 * count clock, a smooth 4.096 MHz square inverted through a kit inverter, so
 * that law_ref's clock rises 0.45 ns after each count starts, as the

@@ -446,3 +446,11 @@ Time steps too small with the looser charge tolerance
    the sixth from count 150 on), which the runs at trtol 7 did not show, so
    it was left out. Every deck with law_ref runs at chgtol 5e-14 with rshunt
    1e12.
+
+Time step too small at the reference pin
+   At chgtol 5e-14 with rshunt 1e12 the hold bench at tt stopped on a time
+   step too small at 142.5 us, node iref (clean-clone run of commit
+   82faa8b), and so did the model bench's copy of it. The pin was driven by
+   an ideal 100 nA source with nothing else on it but the bias block's
+   diode. 1 pF on the pin, about what its pad and wiring carry, let the same
+   deck run through; every deck with law_ref has it.
