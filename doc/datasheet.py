@@ -201,7 +201,12 @@ def read_model(signoff, corner):
         raise DatasheetError(f"{path}: levels_v is not {COUNTS + 1} rising levels")
     if not points or not all(math.isfinite(value) for point in points for value in point):
         raise DatasheetError(f"{path}: no SNDR points, or one that is not finite")
-    return law, levels, points
+    # the model sweeps sine centres and noise seeds at each frequency and
+    # amplitude; the plot takes the least of them, as the sndr rows do
+    least = {}
+    for frequency, dbfs, sndr in points:
+        least[(frequency, dbfs)] = min(sndr, least.get((frequency, dbfs), math.inf))
+    return law, levels, [(frequency, dbfs, sndr) for (frequency, dbfs), sndr in sorted(least.items())]
 
 
 def read_ramp(signoff, corner):
@@ -472,6 +477,10 @@ class Table:
         self.pending = []
 
     def add(self, name, about, limit, found, bench, origin, status, pending=None):
+        # a row run at other temperatures or supplies of a corner (where reads
+        # "tt temp=0") shows those values in its corner's cell
+        found = [(where.split(" ")[0], detail, value) if where.split(" ")[0] in self.corners else (where, detail, value)
+                 for where, detail, value in found]
         by_corner = {corner: [entry for entry in found if entry[0] == corner] for corner in self.corners}
         strays = [entry for entry in found if entry[0] not in self.corners]
         if strays:

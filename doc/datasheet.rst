@@ -232,10 +232,14 @@ Results
 
 .. include:: datasheet_results.rst
 
-In that run the SNDR row holds with 0.12 dB to spare at ss_cold, where the
-least figure falls at -30 dBFS. Such a sine spans about eleven of the finest steps, so the
-figure moves by several tenths of a dB when the levels shift against it by
-a fraction of a step. The 23 dB stretch row is not met at any corner.
+In that run the SNDR rows hold at every corner: the least figure, at
+-30 dBFS, is 24.51 dB at tt and ss_cold and 25.05 dB at ff_hot, so the 23 dB
+stretch row is met with 1.5 dB to spare and the 20 dB row with 4.5 dB. Each
+figure is the least over both frequencies, sine centres within 0.3 mV of the
+reference and five noise seeds. Power is not at the stretch: the analog
+draws 5.67 uW at tt with what the reference delivers, and with the routed
+logic's 5.93 uW the converter takes 11.60 uW against the specification's
+6 uW stretch on total power, within the 12 uW goal on total power.
 
 Plots
 -----
@@ -255,7 +259,10 @@ Every plot is drawn from the same sign-off run as the results table.
    :width: 100%
 
    Step against code at each corner: the ramp at count k + 1 less the ramp
-   at count k, read from one conversion of the ramp bench.
+   at count k, read from one conversion of the ramp bench. The dashed and
+   dotted lines are tt at 0 and 70 C, from the same bench's runs for the
+   reach_temperature row: with the integrator's current proportional to
+   absolute temperature, the steps barely move over the range.
 
 .. figure:: datasheet_noise.png
    :width: 100%

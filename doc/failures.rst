@@ -454,3 +454,13 @@ Time step too small at the reference pin
    an ideal 100 nA source with nothing else on it but the bias block's
    diode. 1 pF on the pin, about what its pad and wiring carry, let the same
    deck run through; every deck with law_ref has it.
+
+Sink fault read as a broken bench
+   In the clean-clone run of commit 84866bd the planted sink fault (the sink
+   mirror's long device drawn twice as wide) was not counted as caught: its
+   ramp never reached the weak packet's top, the ramp bench's script stopped
+   there, and step_ratio went from met to not measured instead of missed.
+   The weak packet now takes the converter's own codes for inputs beyond the
+   ramp (the last code for one never reached, code 0 for one passed at count
+   0), so the script prints every figure; under the fault step_ratio reads 1
+   at tt and is missed (``ramp`` bench at tt on a patched copy).

@@ -93,26 +93,21 @@ def reach_mean(samples, reference):
     return float(((reference - samples[0]) + (samples[-1] - reference)) / 2)
 
 
-def first_count_reaching(samples, level):
-    """First count at which the samples reach level."""
-    reached = np.flatnonzero(np.asarray(samples) >= level)
-    if reached.size == 0:
-        raise WaveformError(f"ramp never reaches {level:.6g} V")
-    return int(reached[0])
-
-
 def weak_packet_codes(samples, reference, excess, swing=WEAK_PACKET):
     """Codes spanned by still inputs from reference - swing to reference + swing.
 
     An input trips at the first count at which the ramp, less the
-    comparator's excess over its input, reaches it.
+    comparator's excess over its input, reaches it. As in the converter, an
+    input already passed at count 0 gives code 0 and one never reached gives
+    the last code.
     """
     effective = check_ramp(samples) - excess
-    if effective[0] >= reference - swing:
-        raise WaveformError(f"ramp starts at {effective[0]:.6g} V, above the packet's low end")
-    low = first_count_reaching(effective, reference - swing)
-    high = first_count_reaching(effective, reference + swing)
-    return high - low + 1
+
+    def code(level):
+        reached = np.flatnonzero(effective >= level)
+        return int(reached[0]) if reached.size else effective.size - 1
+
+    return code(reference + swing) - code(reference - swing) + 1
 
 
 def comparator_excess(times, ramp, comparator, start, vin, threshold, period=PERIOD):

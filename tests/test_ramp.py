@@ -150,12 +150,16 @@ def test_weak_packet_known_counts():
     assert ramp.weak_packet_codes(sinh_ramp(centre=127.5, scale=40.0, amplitude=0.012), 0.4, 0.0) == 21
 
 
-def test_weak_packet_beyond_the_ramp_fails():
+def test_weak_packet_beyond_the_ramp_takes_the_converters_end_codes():
     samples = sinh_ramp(centre=127.5, scale=51.0, amplitude=0.024)
-    with pytest.raises(WaveformError, match="never reaches"):
-        ramp.weak_packet_codes(samples, 0.4, 0.2)
-    with pytest.raises(WaveformError, match="above the packet"):
-        ramp.weak_packet_codes(samples, 0.4, -0.2)
+    # never reached: both inputs give the last code, as overrange does
+    assert ramp.weak_packet_codes(samples, 0.4, 0.2) == 1
+    # passed at count 0: both give code 0, as underrange does
+    assert ramp.weak_packet_codes(samples, 0.4, -0.2) == 1
+    # the packet's top beyond the ramp's end: codes up to the last one
+    top = samples[-1] + 1e-3
+    low = first_count(127.5, 51.0, 0.024, top - 2 * 3.16e-3)
+    assert ramp.weak_packet_codes(samples, top - 3.16e-3, 0.0, swing=3.16e-3) == samples.size - low
 
 
 def centre_record(path, trip_count, vdd=1.2, start=10e-6):

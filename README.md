@@ -35,54 +35,92 @@ phases, operating conditions, results at every corner and plots.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit
-dd7ed1e on this machine (8 cores), which ran `signoff run` on
-`signoff/sinh_cell.toml` and on `signoff/damask_ramp.toml`. Both ended
-SIGNOFF PASS. The sinh cell is drawn and extracted in every bench of both;
-the bias, integrator, load, input hold and comparator are simulated from
-their hand-written netlists, with estimated wire loads. The model rows come
-from the Python model of errors and noise, fitted at each corner to that
-corner's block runs and checked against whole conversions in the same
+84866bd on this machine (8 cores), which ran `signoff run` on
+`signoff/sinh_cell.toml` and on `signoff/damask_ramp.toml`. The sinh cell's
+configuration ended SIGNOFF PASS. In the converter's, every row was met (43
+of 43) and the goals check was open only on total_power_stretch_uw, the
+specification's 6 uW stretch on total power (analog plus logic), which is
+listed in `signoff/pending` with its figure; but its faults check failed and
+the run ended SIGNOFF FAIL: under the planted sink fault the ramp bench's
+script stopped on the weak packet, so step_ratio read as not measured rather
+than missed. The commit after it gives the weak packet the converter's own
+end codes for inputs beyond the ramp, which changes no figure of the design,
+and under the fault step_ratio then reads 1 and is missed (the failure log).
+No whole `.ci/run` had finished on that commit when this was written.
+The sinh cell is drawn and extracted in every bench of both configurations;
+the bias, law_ref, integrator, load, input hold and comparator are simulated
+from their hand-written netlists, with estimated wire loads. The model rows
+come from the Python model of errors and noise, fitted at each corner to
+that corner's block runs and checked against whole conversions in the same
 bench. The noise figure is an estimate from .noise, since ngspice has no
 periodic noise analysis. Rows marked as the project's own come from the
-design review and are not in the specification's table. The datasheet gives
+design reviews and are not in the specification's table. The datasheet gives
 every row at every corner.
 
 | row | limit | result | bench, worst corner | status |
 |---|---|---|---|---|
-| step_ratio (end step over centre step) | 3 to 12 | 5.12 to 6.09 | ramp, every corner | met |
-| step_ratio_extracted (sinh cell sign-off) | 3 to 12 | 5.12 to 6.09 | ramp of `signoff/sinh_cell.toml` | met |
+| step_ratio (end step over centre step) | 3 to 12 | 7.44 to 10.34 | ramp, every corner and tt at 0 and 70 C | met |
+| step_ratio_extracted (sinh cell sign-off) | 3 to 12 | met at every corner | ramp of `signoff/sinh_cell.toml` | met |
 | missing_codes | 0 | 0 | ramp, every corner | met |
-| step_to_law (least step over the fitted law's) | at least 0.3 | 0.798 | ramp, ss_cold | met |
-| noise (ramp node and comparator, 100 Hz to 10 MHz) | at most 150 uV | 133.3 uV | noise, ss_cold | met |
-| centre_offset (input at the finest step less 0.4 V) | within ±8 mV at 3σ | −4.33 mV | centre, tt, 30 samples | met |
-| power (analog supply at 8 kS/s) | at most 12 uW | 4.89 uW | convert_tt, tt | met |
-| power_stretch | at most 6 uW | 4.89 uW | convert_tt, tt | met |
+| step_to_law (least step over the fitted law's) | at least 0.3 | 0.790 | ramp, ss_cold | met |
+| noise (ramp node and comparator, 100 Hz to 10 MHz) | at most 150 uV | 84.9 uV | noise, tt | met |
+| centre_offset (input at the finest step less 0.4 V) | within ±8 mV at 3σ | −4.20 to 2.69 mV | centre, tt, 30 samples | met |
+| power (analog supply and reference at 8 kS/s) | at most 12 uW | 5.67 uW | convert_tt, tt | met |
+| power_stretch (analog alone; the stretch is on total power, below) | at most 6 uW | 5.67 uW | convert_tt, tt | met |
 | convert_typical, convert_corners (code less crossing count) | at most 8 | 1 | convert_tt, convert | met |
-| loop_margin (sinh cell's tail loops) | at least 45° | 49.8° | loop, ss_cold | met |
-| sndr (coherent sine, −30 to −1 dBFS, two frequencies) | at least 20 dB | 20.12 dB | model, ss_cold (at −30 dBFS) | met |
-| sndr_stretch | at least 23 dB | 20.12 dB | model, ss_cold | missed (stretch, listed in `signoff/pending`) |
-| model_agreement (model's levels against the transistors') | at most 1 local step | 0.674 | model, ss_cold | met |
+| loop_margin (sinh cell's tail loops) | at least 45° | 48.7° | loop, ss_cold | met |
+| sndr (coherent sine, −30 to −1 dBFS, two frequencies, 7 sine centres, 5 seeds) | at least 20 dB | 24.51 dB | model, tt and ss_cold (at −30 dBFS) | met |
+| sndr_stretch | at least 23 dB | 24.51 dB | model, tt and ss_cold | met |
+| model_agreement (model's levels against the transistors') | at most 1 local step | 0.707 | model, ss_cold | met |
 | agreement_sides (project's own: levels latched on their far side) | 0 | 0 | model, every corner | met |
 | logic_bench (testbench and reset test) | 0 failures | 0 | logic | met |
 | flow_violations (routing, antenna, kit DRC) | 0 | 0 | flow | met |
-| setup_slack, hold_slack (slow and fast Liberty, 5% derate) | at least 0 | 4.618 ns, 0.103 ns | flow | met |
-| logic_power (routed logic at 4.096 MHz, typical Liberty) | at most 12 uW | 5.90 uW | flow | met |
-| total_power_uw goal (power plus logic_power) | at most 12 uW | 10.79 uW | goals | met |
+| setup_slack, hold_slack (slow and fast Liberty, 5% derate) | at least 0 | 4.617 ns, 0.102 ns | flow | met |
+| logic_power (routed logic at 4.096 MHz, typical Liberty) | at most 12 uW | 5.93 uW | flow | met |
+| total_power_uw goal (power plus logic_power) | at most 12 uW | 11.60 uW | goals | met |
+| total_power_stretch_uw goal (the specification's power stretch) | at most 6 uW | 11.60 uW | goals | **missed**, listed in `signoff/pending` |
 | range_flags, range_flags_typical (project's own) | 0 | 0 | convert, convert_tt | met |
 | done_strobe (project's own) | 0 | 0 | convert, every corner | met |
-| reach_low, reach_high (project's own, at 3σ) | at least 100 mV | 149.2 mV, 150.0 mV | centre, tt, 30 samples | met |
-| hold_kick (project's own, 0.40 V) | within ±2 mV | 0.372 mV | hold, ff_hot | met |
-| hold_pedestal, hold_pedestal_span (project's own) | ±2 mV; ±0.12 mV | −0.0069 mV; −0.0158 mV | hold, ff_hot; ss_cold | met |
-| hold_droop, hold_settling (project's own) | within ±0.12 mV | 0.0814 mV; −0.0189 mV | hold, ff_hot; ss_cold | met |
+| first_code, first_code_discard (project's own: codes flagged valid after rst is released as the supply settles, against the settled code; discarded conversions) | at most 1 code; 0 | 0; 0 | first_code, every corner | met |
+| reach_low, reach_high (project's own, at 3σ) | at least 100 mV | 113.4 mV, 113.2 mV | centre, tt, 30 samples | met |
+| step_ratio_margin (project's own: 15% of the 3 to 12 range to spare) | 3.45 to 10.4 | 7.64 to 10.34 | ramp, ff_hot | met |
+| finest_step (project's own) | at most 0.35 mV | 0.347 mV | ramp, tt | met |
+| weak_packet (project's own: codes spanned by still inputs at 0.4 V ± 3.16 mV, −30 dBFS) | at least 18 | 20 to 22 | ramp, tt and ss_cold | met |
+| reach_spread (project's own: mean reach of both ends) | 117 to 152 mV | 136.3 to 144.5 mV | ramp, ss_cold | met |
+| reach_temperature (project's own: 0 and 70 C within 5% of 27 C at tt) | 129.7 to 143.3 mV | 135.7, 139.6 mV | ramp, tt at 0 and 70 C | met |
+| noise_budget (project's own) | at most 100 uV | 84.9 uV | noise, tt | met |
+| law_ref_startup, law_ref_dead_start (project's own) | at most 40 us | 12.8 us, 12.0 us | law_ref, ss_cold; tt at 0 C | met |
+| law_ref_current, law_ref_ptat (project's own: current over 47.5 nA·T/300.15 K) | 0.97 to 1.03 | 1.003; 1.004 and 1.009 | law_ref, tt at 27, 0 and 70 C | met |
+| law_ref_ripple, law_ref_power (project's own) | at most 0.05 step; at most 0.3 uW | 8e-5 step; 0.212 uW | law_ref, ss_cold; tt | met |
+| hold_kick (project's own, 0.40 V) | within ±2 mV | 0.318 mV | hold, ff_hot | met |
+| hold_pedestal, hold_pedestal_span (project's own) | ±2 mV; ±0.12 mV | −0.0066 mV; −0.0160 mV | hold, ss_cold | met |
+| hold_droop, hold_settling (project's own) | within ±0.12 mV | 0.0813 mV; −0.0181 mV | hold, ff_hot; ss_cold | met |
 | comparator_delay, comparator_headroom (project's own) | ±0.15 us; at least 100 mV | 0.129 us; 110.3 mV | comparator, ss_cold | met |
 | DRC, LVS, extraction of the sinh cell | no violation, match | met | `signoff/sinh_cell.toml` | met |
 | latchup_ties, latchup_tie_distance, wide_metal_spacing, port_labels (project's own) | 0; at most 20 um; 0; 0 | 0; 3.7 um; 0; 0 | rules bench on the drawn cell | met |
 
-The SNDR row is met with 0.12 dB to spare at ss_cold. At −30 dBFS a sine
-spans about eleven of the finest steps, so the figure moves by several
-tenths of a dB as the levels shift against it; the failure log keeps the
-runs. The [datasheet](doc/datasheet.rst) has the plots of the transfer
-curve, the steps, the noise spectrum and SNDR against amplitude.
+The law is held flat: the integrator's current comes from law_ref, whose
+switched MIM sets it proportional to absolute temperature and to the MIM's
+corner, so the sinh argument at the ramp's ends stays near 2.9 and the law's
+scale within 42.4 to 44.0 counts at every corner and temperature. The span
+that the old law spent on margin now buys finer steps: the finest step is
+0.347 mV at tt against a uniform 8-bit converter's 0.78 mV, a −30 dBFS packet
+spans 20 to 22 codes against at most 10 for a uniform 8-bit converter, and SNDR at −30 dBFS is at least 24.51 dB,
+4.5 dB above the sndr row. The noise shares at tt are 50.0 uV from the
+integrator's current, 48.9 uV from the comparator, 34.7 uV from the ramp
+node, 30.5 uV from V_MID sampled and 11.1 and 6.9 uV of kT/C on the hold and
+the integrator, 84.9 uV in all. The model's comparator trips on each corner's
+measured ramp, while codes are read back through the fitted law, so the law's
+misfit of up to a count is part of those SNDR figures.
+
+Power is not yet where the specification's stretch wants it. The analog
+draws 5.51 uW from the supply and 0.16 uW from the reference at tt (5.67
+uW), above the 5 uW that would leave the logic 1 uW of a 6 uW total: law_ref
+(0.21 uW) and an integrator current doubled against its noise added to it.
+The routed logic takes 5.93 uW by OpenSTA, which counts part of the kit's
+flop and clock-gate internal power twice (the design review, third round).
+Together they are 11.60 uW against the 6 uW stretch; the logic's own power and a
+comparator switched off outside its window are the work that follows.
 
 The sinh cell with its mirrors covers 118.0 by 31.55 um (3722.9 um²). Its
 exponential pairs are in common centroid with dummies, the PMOS output
@@ -96,35 +134,47 @@ Steps are finer near 0.4 V than at the ends of the range.
 
 | input (V) | 0.25 | 0.30 | 0.325 | 0.35 | 0.375 | 0.40 | 0.425 | 0.45 | 0.475 | 0.50 | 0.55 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| code | 7 | 28 | 42 | 61 | 87 | 128 | 169 | 195 | 214 | 227 | 247 |
+| code | 0 | 14 | 26 | 44 | 71 | 128 | 184 | 211 | 227 | 240 | 255 |
 
 The same run's benches took these times, each measured from its deck's
 writing to the end of its log while the sign-off ran its benches side by
 side on the 8 cores. The time-out is the bench's `minutes`, 30 where none is
 set; every bench took less than half of it. The whole of `.ci/run` took
-31 min 28 s, of which the planted faults took 16 min 14 s (the model fault
-reruns the model bench at every corner on two cores).
+52 min 7 s, of which the planted faults took 24 min 36 s (the model fault
+reruns the model bench at every corner).
 
 | bench | runs | longest run | time-out |
 |---|---|---|---|
-| ramp (sinh cell sign-off) | 3 corners | 62 s | 30 min |
-| ramp | 3 corners | 59 s | 30 min |
-| noise | 3 corners | 17 s | 30 min |
-| centre | 30 samples at tt | 66 s | 30 min |
-| loop | 3 corners | 5 s | 30 min |
-| comparator | 3 corners | 8 s | 30 min |
-| hold | 3 corners | 129 s | 30 min |
-| convert | 3 corners | 184 s | 15 min |
-| convert_tt | tt | 449 s | 25 min |
-| model | 3 corners | 570 s | 30 min |
+| ramp (sinh cell sign-off) | 3 corners | 135 s | 30 min |
+| ramp | 3 corners and tt at 0 and 70 C | 154 s | 30 min |
+| law_ref | 3 corners and tt at 0 and 70 C | 100 s | 15 min |
+| noise | 3 corners | 26 s | 30 min |
+| centre | 30 samples at tt | 176 s | 30 min |
+| loop | 3 corners | 3 s | 30 min |
+| comparator | 3 corners | 6 s | 30 min |
+| hold | 3 corners | 351 s | 30 min |
+| convert | 3 corners | 216 s | 20 min |
+| first_code | 3 corners | 183 s | 20 min |
+| convert_tt | tt | 418 s | 30 min |
+| model | 3 corners | 821 s | 60 min |
 | logic | 1 | 4 s | 30 min |
-| flow | 1 | 135 s | 30 min |
+| flow | 1 | 264 s | 30 min |
+
+Every deck that holds law_ref runs at chgtol 5e-14 with rshunt 1e12 and 1 pF
+on the reference pin: with the switched capacitor at the count clock, the
+default charge tolerance held the time step at every clock edge, and the
+failure log keeps what the looser settings moved and the runs that stopped.
 
 Outside CI, `make crossings` runs each block's shortest bench and the centre
 bench at ss, 0 C, 1.08 V with passives best case and at ff, 70 C, 1.08 V
-with passives worst case. Every row is met there in its fourth run, on the
-design of commit dd7ed1e; the runs, the misses among them and their mends
-are kept in the corners document, "Corners and crossings".
+with passives worst case. On this design every row of the specification's
+table is met there, but two rows of the project's own are not: the law's
+amplitude follows R_L's corner, so the mean reach spans 116.2 to 158.7 mV
+over the crossings and corners (reach_spread allows 117 to 152 mV), and at
+the cold crossing with passives bcs reach_low and reach_high fall to 98.7 and
+88.4 mV at 3σ against 100 mV. The mend is a pair current drawn from VREF
+across an rppd of R_L's kind; the corners document, "Corners and crossings",
+keeps the runs and the analysis.
 
 ## Use
 
