@@ -39,7 +39,7 @@ module activity;
   reg clk = 1'b0;
   reg rst = 1'b1;
   reg cmp = 1'b0;
-  wire src_on, reset, sink_on, track, valid, underrange, overrange, done;
+  wire src_on, reset, sink_on, track, cmp_on, valid, underrange, overrange, done;
   wire [7:0] code;
   integer trips [0:3];
   integer count = -1;
@@ -49,7 +49,7 @@ module activity;
 
   conversion_control dut (
     .clk(clk), .rst(rst), .cmp(cmp), .src_on(src_on), .reset(reset),
-    .sink_on(sink_on), .track(track), .code(code), .valid(valid),
+    .sink_on(sink_on), .track(track), .cmp_on(cmp_on), .code(code), .valid(valid),
     .underrange(underrange), .overrange(overrange), .done(done)
   );
 

@@ -6,6 +6,7 @@ module conversion_control (
   output logic       reset,
   output logic       sink_on,
   output logic       track,
+  output logic       cmp_on,
   output logic [7:0] code,
   output logic       valid,
   output logic       underrange,
@@ -28,6 +29,10 @@ module conversion_control (
   localparam logic [8:0] LOAD_COUNT   = 9'd258;
   localparam logic [8:0] SYNC_FIRST   = 9'd509;
 
+  // the comparator is biased from while the hold still tracks, so that its
+  // turn-on kick lands on the tracking input, until its trip is latched
+  localparam logic [8:0] CMP_ON_FIRST = 9'd480;
+
   // the ramp chain settles over the first conversions after reset (at
   // ss_cold from power-up the first ramp clamps, the second crosses four
   // counts late and the third a fifth of a count), so three are discarded
@@ -42,6 +47,7 @@ module conversion_control (
   logic       reset_next;
   logic       sink_next;
   logic       track_next;
+  logic       cmp_on_next;
   logic       phase_change;
   logic       phase_clk;
   logic       sync_enable;
@@ -90,7 +96,9 @@ module conversion_control (
   assign reset_next   = count_next >= RESET_FIRST && count_next < PREDISCHARGE_FIRST;
   assign sink_next    = count_next >= PREDISCHARGE_FIRST && count_next < PREROLL_FIRST;
   assign track_next   = count_next >= RESET_FIRST && count_next < HOLD_FIRST;
-  assign phase_change = {src_next, reset_next, sink_next, track_next} != {src_on, reset, sink_on, track};
+  assign cmp_on_next  = count_next >= CMP_ON_FIRST || (cmp_on && count_next <= WINDOW_LAST && !(in_window && found));
+  assign phase_change = {src_next, reset_next, sink_next, track_next, cmp_on_next}
+                        != {src_on, reset, sink_on, track, cmp_on};
 
   clock_gate phase_gate (
     .clk       (clk),
@@ -104,11 +112,13 @@ module conversion_control (
       reset   <= 1'b1;
       sink_on <= 1'b0;
       track   <= 1'b0;
+      cmp_on  <= 1'b0;
     end else begin
       src_on  <= src_next;
       reset   <= reset_next;
       sink_on <= sink_next;
       track   <= track_next;
+      cmp_on  <= cmp_on_next;
     end
   end
 

@@ -1,10 +1,10 @@
 // d_cosim reorders the ports of the loaded module, so the control crosses as
 // one input and one output vector. d_cosim lists each vector MSB first.
 //   digital_in  = {rst, cmp, clk}
-//   digital_out = {done, overrange, underrange, valid, code[7:0], track, sink_on, reset, src_on}
+//   digital_out = {cmp_on, done, overrange, underrange, valid, code[7:0], track, sink_on, reset, src_on}
 module conversion_cosim (
   input  logic [2:0]  digital_in,
-  output logic [15:0] digital_out
+  output logic [16:0] digital_out
 );
 
   logic [7:0] code;
@@ -12,6 +12,7 @@ module conversion_cosim (
   logic       reset;
   logic       sink_on;
   logic       track;
+  logic       cmp_on;
   logic       valid;
   logic       underrange;
   logic       overrange;
@@ -25,6 +26,7 @@ module conversion_cosim (
     .reset      (reset),
     .sink_on    (sink_on),
     .track      (track),
+    .cmp_on     (cmp_on),
     .code       (code),
     .valid      (valid),
     .underrange (underrange),
@@ -32,6 +34,6 @@ module conversion_cosim (
     .done       (done)
   );
 
-  assign digital_out = {done, overrange, underrange, valid, code, track, sink_on, reset, src_on};
+  assign digital_out = {cmp_on, done, overrange, underrange, valid, code, track, sink_on, reset, src_on};
 
 endmodule

@@ -22,8 +22,8 @@ xclk2 clk clk_b VDD VSS sg13g2_inv_1
 * logic crossing
 aclk [clk rst_in cmp] [d_clk d_rst d_cmp] logic_in
 alogic [d_rst d_cmp d_clk]
-+ [d_done d_ovr d_udr d_valid d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_track d_sink d_reset d_src] conversion_logic
-actl [d_src d_reset d_sink d_track] [src_drv reset_drv sink_drv track_drv] logic_out
++ [d_cmp_on d_done d_ovr d_udr d_valid d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_track d_sink d_reset d_src] conversion_logic
+actl [d_src d_reset d_sink d_track d_cmp_on] [src_drv reset_drv sink_drv track_drv cmp_on_drv] logic_out
 aout [d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6 d_c7 d_valid d_udr d_ovr d_done]
 + [code0 code1 code2 code3 code4 code5 code6 code7 valid underrange overrange done] logic_out
 
@@ -36,10 +36,13 @@ xsnk1 sink_b sink_drv VDD VSS sg13g2_inv_1
 xsnk2 sink_on sink_b VDD VSS sg13g2_inv_1
 xtrk1 track_b track_drv VDD VSS sg13g2_inv_1
 xtrk2 track track_b VDD VSS sg13g2_inv_1
+xcon1 cmp_on_b cmp_on_drv VDD VSS sg13g2_inv_1
+xcon2 cmp_on cmp_on_b VDD VSS sg13g2_inv_1
 cw_src src_on VSS 5f
 cw_reset reset VSS 5f
 cw_sink sink_on VSS 5f
 cw_track track VSS 5f
+cw_cmp_on cmp_on VSS 5f
 
 * bridges at the supply's own levels; 100 ps edges and delays, so the logic's
 * timing is set by the clock and not by the bridge defaults

@@ -13,6 +13,10 @@ module conversion_control_tb;
   localparam int PREDISCHARGE_FIRST = 368;
   localparam int PREROLL_FIRST      = 502;
   localparam int LOAD_COUNT         = 258;
+  localparam int WINDOW_LAST        = 257;
+  localparam int CMP_ON_FIRST       = 480;
+  // the trip reaches the capture two counts late and is latched a count later
+  localparam int CMP_OFF_AFTER      = 4;
   localparam int DISCARDED          = 3;
 
   `include "harness.svh"
@@ -28,6 +32,7 @@ module conversion_control_tb;
   bit         cmp_last;
   int         ramps_ended;
   bit         trip_found;
+  bit         cmp_started;
   bit         trip_below;
   int         trip_code;
   logic [7:0] expect_code;
@@ -45,6 +50,7 @@ module conversion_control_tb;
     cmp_last      = 1'b0;
     ramps_ended   = 0;
     trip_found    = 1'b0;
+    cmp_started   = 1'b0;
     trip_below    = 1'b0;
     trip_code     = 0;
     expect_code   = 8'd0;
@@ -84,7 +90,19 @@ module conversion_control_tb;
 
     cmp_last = sample;
     count    = (count + 1) % COUNTS;
+    if (count == CMP_ON_FIRST)
+      cmp_started = 1'b1;
   endtask
+
+  // comparator bias: from CMP_ON_FIRST until its trip is latched or the
+  // window ends
+  function automatic bit expect_cmp_on();
+    if (count >= CMP_ON_FIRST)
+      return 1'b1;
+    if (!cmp_started || count > WINDOW_LAST)
+      return 1'b0;
+    return !(trip_found && count >= trip_code + CMP_OFF_AFTER);
+  endfunction
 
   always @(posedge rst) begin
     model_active = 1'b1;
@@ -137,6 +155,7 @@ module conversion_control_tb;
     check("reset", reset, 1'b1);
     check("sink_on", sink_on, 1'b0);
     check("track", track, 1'b0);
+    check("cmp_on", cmp_on, 1'b0);
     check_code(code, 8'd0);
     check("valid", valid, 1'b0);
     check("underrange", underrange, 1'b0);
@@ -154,6 +173,7 @@ module conversion_control_tb;
         check("reset", reset, count >= RESET_FIRST && count < PREDISCHARGE_FIRST);
         check("sink_on", sink_on, count >= PREDISCHARGE_FIRST && count < PREROLL_FIRST);
         check("track", track, count >= RESET_FIRST && count < PREROLL_FIRST);
+        check("cmp_on", cmp_on, expect_cmp_on());
         check_code(code, expect_code);
         check("valid", valid, expect_valid);
         check("underrange", underrange, expect_under);

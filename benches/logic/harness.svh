@@ -5,6 +5,7 @@
   logic       reset;
   logic       sink_on;
   logic       track;
+  logic       cmp_on;
   logic [7:0] code;
   logic       valid;
   logic       underrange;
@@ -19,6 +20,7 @@
     .reset      (reset),
     .sink_on    (sink_on),
     .track      (track),
+    .cmp_on     (cmp_on),
     .code       (code),
     .valid      (valid),
     .underrange (underrange),

@@ -15,7 +15,7 @@ module reset_test;
 
   `include "harness.svh"
 
-  wire [15:0] outputs = {done, overrange, underrange, valid, code, track, sink_on, reset, src_on};
+  wire [16:0] outputs = {cmp_on, done, overrange, underrange, valid, code, track, sink_on, reset, src_on};
 
   string step       = "power_up";
   bit    armed      = 1'b0;
@@ -50,6 +50,7 @@ module reset_test;
     expect_low("sink_on", sink_on);
     expect_low("valid", valid);
     expect_low("done", done);
+    expect_low("cmp_on", cmp_on);
     if (rst)
       expect_low("track", track);
   endtask
@@ -60,7 +61,7 @@ module reset_test;
       edges++;
       checks++;
       if ($isunknown(outputs))
-        fail($sformatf("unknown output, {done, overrange, underrange, valid, code, track, sink_on, reset, src_on} is %b", outputs));
+        fail($sformatf("unknown output, {cmp_on, done, overrange, underrange, valid, code, track, sink_on, reset, src_on} is %b", outputs));
       if (in_reset || hold_edges > 0)
         check_reset_phase();
       if (!rst && hold_edges > 0)
