@@ -22,8 +22,9 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
 from measure.model_bench import RAMP_START
-from measure.ramp import COUNTS, check_ramp, samples_from_waveform
+from measure.ramp import check_ramp, samples_from_waveform
 from measure.records import Record, RecordError
+from measure.timing import COUNTS
 from measure.waveform import WaveformError, read_table
 from model.converter import ideal
 from model.law import SinhLaw

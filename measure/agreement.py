@@ -12,8 +12,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from measure.convert import LOGIC_HIGH, READ_COUNT, RESET_COUNT, count_start, read_code, rising_edges
-from measure.ramp import COUNTS, PERIOD
+from measure.convert import READ_COUNT, RESET_COUNT, read_code
+from measure.timing import COUNTS, LOGIC_HIGH, PERIOD, count_start, rising_edges
 from measure.waveform import WaveformError, sample_at
 
 EDGE_SEARCH = (-8, COUNTS + 4)

@@ -1,7 +1,8 @@
 """The model's parts, fitted to one corner's block records."""
 
-from measure.ramp import COUNTS, check_ramp, samples_from_waveform
+from measure.ramp import check_ramp, samples_from_waveform
 from measure.records import RecordError
+from measure.timing import COUNTS
 from measure.waveform import read_table
 from model.comparator import Comparator
 from model.hold import Hold

@@ -19,8 +19,8 @@ import os
 import sys
 from dataclasses import dataclass
 
-from measure.convert import rising_edges
-from measure.ramp import COUNTS, PERIOD, fit_sinh, samples_from_waveform
+from measure.ramp import fit_sinh, samples_from_waveform
+from measure.timing import COUNTS, PERIOD, rising_edges
 from measure.waveform import WaveformError, bench_file, read_named_table, run_post, sample_at
 
 

@@ -13,12 +13,11 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from measure.ramp import COUNTS, PERIOD
+from measure.timing import COUNTS, LOGIC_HIGH, PERIOD, count_start, rising_edges
 from measure.waveform import WaveformError, bench_file, read_named_table, run_post, sample_at
 
 RESET_COUNT = 256
 READ_COUNT = 320
-LOGIC_HIGH = 0.5
 CODE_BITS = [f"code{bit}" for bit in range(8)]
 COLUMNS = ["ramp", "vin_cmp", "reset_mon", "valid", "underrange", "overrange", "done", *CODE_BITS]
 
@@ -42,17 +41,6 @@ class Conversion:
         return self.code - self.crossing
 
 
-def rising_edges(times, level, threshold=LOGIC_HIGH):
-    high = np.asarray(level) > threshold
-    indices = np.flatnonzero(~high[:-1] & high[1:]) + 1
-    edges = []
-    for index in indices:
-        t0, t1 = times[index - 1], times[index]
-        v0, v1 = level[index - 1], level[index]
-        edges.append(t0 + (threshold - v0) * (t1 - t0) / (v1 - v0))
-    return np.array(edges)
-
-
 def crossing_count(times, ramp, vin, start, period=PERIOD):
     """Count in which ramp first reaches vin after `start`; -1 if above at count 0, COUNTS if never."""
     window = (times >= start) & (times <= start + COUNTS * period)
@@ -74,12 +62,6 @@ def crossing_count(times, ramp, vin, start, period=PERIOD):
 def read_code(table, instant):
     bits = [sample_at(table["time"], table[name], [instant])[0] > LOGIC_HIGH for name in CODE_BITS]
     return sum(1 << position for position, bit in enumerate(bits) if bit)
-
-
-def count_start(edge, origin=0.0, period=PERIOD):
-    """The clock edge that an output edge follows: outputs move just after it,
-    and an edge read from a sampled record may land a little early."""
-    return origin + period * np.floor((edge - origin) / period + 0.3)
 
 
 def conversions(table, period=PERIOD, origin=0.0):

@@ -19,9 +19,9 @@ import sys
 
 import numpy as np
 
+from measure.timing import COUNTS, PERIOD, rising_edges
 from measure.waveform import WaveformError, bench_file, read_named_table, read_table, run_post, sample_at
 from model import law as sinh_law
-from model.converter import COUNTS, PERIOD
 
 END_WINDOW = 8
 WEAK_PACKET = 3.16e-3
@@ -112,9 +112,6 @@ def weak_packet_codes(samples, reference, excess, swing=WEAK_PACKET):
 
 def comparator_excess(times, ramp, comparator, start, vin, threshold, period=PERIOD):
     """Ramp at the comparator's first rising edge in the ramp phase, less the input."""
-    # imported here because measure.convert imports this module
-    from measure.convert import rising_edges
-
     edges = rising_edges(times, comparator, threshold)
     inside = edges[(edges >= start) & (edges < start + COUNTS * period)]
     if inside.size == 0:

@@ -1,0 +1,24 @@
+"""Conversion timing shared by the bench readers: the count clock, the ramp's counts and logic edges."""
+
+import numpy as np
+
+from model.converter import COUNTS, PERIOD
+
+LOGIC_HIGH = 0.5
+
+
+def rising_edges(times, level, threshold=LOGIC_HIGH):
+    high = np.asarray(level) > threshold
+    indices = np.flatnonzero(~high[:-1] & high[1:]) + 1
+    edges = []
+    for index in indices:
+        t0, t1 = times[index - 1], times[index]
+        v0, v1 = level[index - 1], level[index]
+        edges.append(t0 + (threshold - v0) * (t1 - t0) / (v1 - v0))
+    return np.array(edges)
+
+
+def count_start(edge, origin=0.0, period=PERIOD):
+    """The clock edge that an output edge follows: outputs move just after it,
+    and an edge read from a sampled record may land a little early."""
+    return origin + period * np.floor((edge - origin) / period + 0.3)
