@@ -17,11 +17,13 @@ iref vdd iref 100n
 * the reference pin's pad and wiring, about 1 pF: with the ideal source alone
 * the node iref stopped runs on a time step too small at a clock edge
 ciref iref 0 1p
-* the clock is a smooth 4.096 MHz square with real edges (10 to 90 % in
-* 1.4 ns, mid-rise 0.45 ns after each period starts, 50 % duty): a pulse
-* source's corners are breakpoints, each restarting the time step from its
-* smallest, and held about three quarters of all time points
-bclk clk_in 0 v = {vdd} / 2 * (1 + tanh(60 * sin(2 * pi * 4.096e6 * time - 0.0115)))
+* the clock is a 4.096 MHz square, 1.4 ns from 10 to 90 %, mid-rise 0.45 ns into
+* each period. its corners are breakpoints, so every edge gets time points of
+* its own. a smooth source (a tanh of a sine) let every edge pass inside one
+* 30 ns step, since no node of the clock path or of law_ref's phase gates
+* moves enough charge to reach chgtol; a step that ended partway up an edge
+* stopped a run on a time step too small
+vclk clk_in 0 pulse(0 {vdd} 243.7156n 1.7500n 1.7500n 120.3203n 244.140625n)
 vrst rst_in 0 pwl(0 0 10.0000u {vdd} 10.0010u 0)
 vsig sig 0 pwl(0 0.4)
 rsig sig vin_cmp 1k

@@ -1,8 +1,9 @@
-"""Writes convert_tt.sp, convert.sp and first_code.sp, whose input steps follow the conversion timing."""
+"""Writes convert_tt.sp, convert.sp, convert_random.sp, first_code.sp and first_code_slow.sp, whose input steps follow the conversion timing."""
 
 from pathlib import Path
 
 import math
+import random
 
 PERIOD = 1 / 4.096e6
 RELEASE = 80e-6
@@ -17,6 +18,15 @@ HERE = Path(__file__).resolve().parent
 TT_INPUTS = [0.300, 0.325, 0.350, 0.375, 0.400, 0.425, 0.450, 0.475, 0.500, 0.250, 0.550]
 CORNER_INPUTS = [0.300, 0.400, 0.500]
 
+# held levels drawn from a fixed seed, each stepped to at a drawn count while
+# the hold tracks
+RANDOM_SEED = 124
+RANDOM_LEVELS = 10
+RANDOM_SPAN = (0.280, 0.520)
+TRACK_COUNTS = (264, 460)
+CLOCK_EDGE = 1.4e-9
+SLOW_EDGE = 10e-9
+
 
 def us(seconds):
     return f"{seconds * 1e6:.4f}u"
@@ -27,15 +37,16 @@ def first_count0(release):
     return (math.ceil(release / PERIOD) + 1 + 256) * PERIOD
 
 
-def input_steps(levels, moves=None, release=RELEASE):
-    """Each level is set while the hold tracks; a move, where given, comes once the hold has opened."""
+def input_steps(levels, moves=None, release=RELEASE, step_counts=None):
+    """Each level is set while the hold tracks (at the given count of the frame before, or 40 us before
+    count 0); a move, where given, comes once the hold has opened."""
     moves = moves or [0.0] * len(levels)
     points = [f"0 {levels[0]}"]
     last = levels[0]
     for index, (level, move) in enumerate(zip(levels, moves)):
         count0 = first_count0(release) + FRAME * index
         if index and level != last:
-            step = count0 - SETTLE
+            step = count0 - SETTLE if step_counts is None else count0 - (512 - step_counts[index]) * PERIOD
             points.append(f"{us(step)} {last} {us(step + 100e-9)} {level}")
             last = level
         if move:
@@ -45,7 +56,35 @@ def input_steps(levels, moves=None, release=RELEASE):
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(title, note, levels, moves=None, probes=(), release=RELEASE, discarded=0):
+def random_case(seed=RANDOM_SEED, count=RANDOM_LEVELS):
+    """Levels in RANDOM_SPAN to the millivolt, each new, with both directions of step and inputs beyond
+    0.30 to 0.50 V at both ends; the count at which each is stepped to lies in TRACK_COUNTS."""
+    draw = random.Random(seed)
+    levels = []
+    while len(levels) < count:
+        level = round(draw.uniform(*RANDOM_SPAN), 3)
+        if level not in levels:
+            levels.append(level)
+    steps = [round(draw.uniform(*TRACK_COUNTS)) for _ in levels]
+    rises = sum(after > before for before, after in zip(levels, levels[1:]))
+    if not (min(levels) < 0.290 and max(levels) > 0.510 and 0 < rises < count - 1):
+        raise ValueError(f"seed {seed} gives levels {levels}, which do not cover the range both ways")
+    return levels, steps
+
+
+def clock_line(edge=CLOCK_EDGE):
+    """A pulse source whose linear edges take `edge` from 10 to 90 %, each mid-rise 0.45 ns into its period.
+
+    The first edge comes a period late, so that the delay stays positive."""
+    ramp = edge / 0.8
+    delay = PERIOD + 0.45e-9 - ramp / 2
+    high = PERIOD / 2 - ramp
+    return (f"vclk clk_in 0 pulse(0 {{vdd}} {delay * 1e9:.4f}n {ramp * 1e9:.4f}n {ramp * 1e9:.4f}n "
+            f"{high * 1e9:.4f}n {PERIOD * 1e9:.6f}n)")
+
+
+def deck(title, note, levels, moves=None, probes=(), release=RELEASE, discarded=0, step_counts=None,
+         clock_edge=CLOCK_EDGE):
     """The first `discarded` levels are converted while the logic loads nothing, and the power is taken after them."""
     conversions = len(levels)
     count0 = first_count0(release)
@@ -67,7 +106,7 @@ def deck(title, note, levels, moves=None, probes=(), release=RELEASE, discarded=
 * written by benches/make_convert_decks.py
 * the supply ramps from zero over {SUPPLY_RISE * 1e6:.0f} us and rst is released at {release * 1e6:.0f} us;
 * count 0 of the first conversion then begins at clock edge {round(count0 / PERIOD)}
-* ({count0 * 1e6:.1f} us), and the input steps 40 us before each ramp, while the hold tracks{discard_note}
+* ({count0 * 1e6:.1f} us), and the input steps {"40 us before each ramp" if step_counts is None else "at its drawn count"}, while the hold tracks{discard_note}
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .model conversion_logic d_cosim simulation="$ROOT/build/cosim/conversion_cosim.so" delay=1p
@@ -79,13 +118,15 @@ iref vdd iref 100n
 * the reference pin's pad and wiring, about 1 pF: with the ideal source alone
 * the node iref stopped runs on a time step too small at a clock edge
 ciref iref 0 1p
-* the clock is a smooth 4.096 MHz square with real edges (10 to 90 % in
-* 1.4 ns, mid-rise 0.45 ns after each period starts, 50 % duty): a pulse
-* source's corners are breakpoints, each restarting the time step from its
-* smallest, and held about three quarters of all time points
-bclk clk_in 0 v = {{vdd}} / 2 * (1 + tanh(60 * sin(2 * pi * 4.096e6 * time - 0.0115)))
+* the clock is a 4.096 MHz square, {clock_edge * 1e9:.1f} ns from 10 to 90 %, mid-rise 0.45 ns into
+* each period. its corners are breakpoints, so every edge gets time points of
+* its own. a smooth source (a tanh of a sine) let every edge pass inside one
+* 30 ns step, since no node of the clock path or of law_ref's phase gates
+* moves enough charge to reach chgtol; a step that ended partway up an edge
+* stopped a run on a time step too small
+{clock_line(clock_edge)}
 vrst rst_in 0 {reset_line}
-vsig sig 0 {input_steps(levels, moves, release)}
+vsig sig 0 {input_steps(levels, moves, release, step_counts)}
 rsig sig vin_cmp 1k
 
 xadc vdd 0 iref vref vin_cmp clk_in rst_in
@@ -153,6 +194,18 @@ if __name__ == "__main__":
             discarded=DISCARDED,
         )
     )
+    levels, steps = random_case()
+    (HERE / "convert_random.sp").write_text(
+        deck(
+            "convert_random: whole converter, held levels drawn from a fixed seed",
+            f"seed {RANDOM_SEED}: {len(levels)} levels from {RANDOM_SPAN[0]:.2f} to {RANDOM_SPAN[1]:.2f} V, each"
+            "\n* stepped to at a drawn count while the hold tracks",
+            [levels[0]] * DISCARDED + levels,
+            release=SUPPLY_RISE,
+            discarded=DISCARDED,
+            step_counts=[0] * DISCARDED + steps,
+        )
+    )
     (HERE / "first_code.sp").write_text(
         deck(
             "first_code: whole converter from power-up, rst released as the supply settles",
@@ -160,5 +213,15 @@ if __name__ == "__main__":
             [0.400] * FIRST_CODE_CONVERSIONS,
             release=SUPPLY_RISE,
             discarded=DISCARDED,
+        )
+    )
+    (HERE / "first_code_slow.sp").write_text(
+        deck(
+            "first_code_slow: whole converter from power-up with 10 ns clock edges",
+            "input held at 0.40 V; every conversion from the first after reset is recorded",
+            [0.400] * FIRST_CODE_CONVERSIONS,
+            release=SUPPLY_RISE,
+            discarded=DISCARDED,
+            clock_edge=SLOW_EDGE,
         )
     )
