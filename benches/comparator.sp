@@ -1,8 +1,15 @@
 comparator testbench
 .param vinn_dc=0.4 slope=1.9e3 lead='slope*2.5u' tstart=0.5u tstop=4.5u
+.param on_before=1 ton=5u
 
 vdd vdd 0 {vdd}
-iref ib 0 100n
+* the bias block's own sink on a supply of its own, so that the comparator's
+* supply is read alone and the sink's drain falls to VSS while it is off
+vdd_bias vdd_bias 0 {vdd}
+iref vdd_bias iref 100n
+xbias vdd_bias 0 iref ib_p ib_n ib vmid bias
+vib_p ib_p 0 0.6
+vib_n ib_n 0 0.6
 
 vramp ramp 0 pwl(0 {vinn_dc-lead} {tstart} {vinn_dc-lead} {tstop} {vinn_dc-lead+slope*(tstop-tstart)})
 voff trim ramp dc 0 ac 1
@@ -10,7 +17,10 @@ rinp trim inp 1k
 vinn ref 0 {vinn_dc}
 rinn ref inn 1k
 
-xdut vdd 0 ib inp inn cmp comparator
+* the bias line is high from the start, or, in the turn-on case, low until ton
+vcmp_on cmp_on 0 pwl(0 {on_before*vdd} {ton} {on_before*vdd} {ton+1n} {vdd})
+
+xdut vdd 0 ib inp inn cmp cmp_on comparator
 
 acmp [cmp] [cmp_d] cmp_bridge
 .model cmp_bridge adc_bridge(in_low='0.5*vdd' in_high='0.5*vdd')
@@ -20,7 +30,7 @@ acmp [cmp] [cmp_d] cmp_bridge
 .control
 set num_threads=1
 optran 1 1 1 0 0 0
-save inp inn cmp vdd#branch xdut.out1 xdut.out2
+save inp inn cmp vdd#branch xdut.out1 xdut.out2 xdut.cs xdut.mirror
 
 let slopes = vector(6)
 let levels = vector(6)
@@ -131,5 +141,47 @@ let pair_vsd = v(xdut.cs) - v(xdut.pdn)
 let pair_vdsat = @n.xdut.xinn.nsg13_lv_pmos[vdss]
 let pair_margin_mv = 1000*(pair_vsd - pair_vdsat)
 echo "pair_margin_mv = $&pair_margin_mv"
+
+* turn-on: the bias line rises at 5 us with the ramp side 40 mV below a 0.3 V
+* input, as at count 480; settled once the supply current stays within 1% and
+* the tail node within 1 mV of their values 40 us on
+alterparam on_before = 0
+alterparam vinn_dc = 0.3
+alterparam slope = 0
+alterparam lead = 40m
+reset
+tran 5n 45u
+let supply = -vdd#branch
+let off_current = 1
+meas tran off_current avg supply from=4u to=5u
+let off_na = 1e9*off_current
+echo "off_supply_na = $&off_na"
+let cmp_peak = 1
+meas tran cmp_peak max v(cmp) from=0 to=45u
+if cmp_peak > 0.5*v(vdd)[0]
+  echo "error: cmp rose while the comparator was off or turning on"
+  quit 1
+end
+let last = length(supply) - 1
+let supply_end = supply[last]
+let cs_end = v(xdut.cs)[last]
+let supply_out = abs(supply - supply_end) - 0.01*supply_end
+let cs_out = abs(v(xdut.cs) - cs_end) - 1m
+let settled_supply = -1
+let settled_cs = -1
+meas tran settled_supply when supply_out=0 fall=last
+meas tran settled_cs when cs_out=0 fall=last
+if settled_supply < 5u or settled_cs < 5u
+  echo "error: the turn-on never settled"
+  quit 1
+end
+let settle = settled_supply
+if settled_cs > settle
+  let settle = settled_cs
+end
+let settle_us = 1e6*(settle - 5u)
+let on_ua = 1e6*supply_end
+echo "on_supply_ua = $&on_ua"
+echo "settle_us = $&settle_us"
 .endc
 .end

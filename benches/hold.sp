@@ -37,6 +37,12 @@ xbuf_reset reset reset_in vdd 0 sg13g2_inv_1
 xbuf_sink sink_on sink_in vdd 0 sg13g2_inv_1
 xbuf_src src_on src_in vdd 0 sg13g2_inv_1
 xbuf_track track track_in vdd 0 sg13g2_inv_1
+* comparator bias line from count 480 (224 counts into the period) to the end
+* of the window at count 257, as the logic holds it for an input beyond the
+* range; the logic drops it earlier, four counts after a trip, once every
+* figure read here has passed
+vcmp_on_in cmp_on_in 0 pulse({vdd} 0 54.6875u 1n 1n 70.80078125u 125u)
+xbuf_cmp_on cmp_on cmp_on_in vdd 0 sg13g2_inv_1
 
 xbias vdd 0 iref ib_p ib_n ib_cmp vmid bias
 xlaw vdd 0 clk ib_int law_ref
@@ -44,7 +50,7 @@ xint vdd 0 ib_int vmid src_on reset sink_on vlin integrator
 xsinh vdd 0 ib_p ib_n vmid vlin ramp tail_gate_p tail_gate_p tail_gate_n tail_gate_n sinh_cell
 xload vdd 0 vref ramp ramp ramp_load
 xhold vdd_hold 0 vin track held input_hold
-xcmp vdd_cmp 0 ib_cmp ramp held cmp comparator
+xcmp vdd_cmp 0 ib_cmp ramp held cmp cmp_on comparator
 cw_ramp ramp 0 10f
 cw_vin vin 0 10f
 

@@ -29,6 +29,9 @@ vsrc_in src_in 0 {vdd}
 xbuf_reset reset reset_in vdd 0 sg13g2_inv_1
 xbuf_sink sink_on sink_in vdd 0 sg13g2_inv_1
 xbuf_src src_on src_in vdd 0 sg13g2_inv_1
+* the comparators' bias line high, as from count 480 to the trip
+vcmp_on_in cmp_on_in 0 0
+xbuf_cmp_on cmp_on cmp_on_in vdd 0 sg13g2_inv_1
 
 xbias vdd 0 iref ib_p ib_n ib_cmp vmid bias
 xlaw vdd 0 ib_int law_ref_resistor
@@ -43,7 +46,7 @@ rvin vin_src vin 1k
 vtrack_in track_in 0 0
 xbuf_track track track_in vdd 0 sg13g2_inv_1
 xhold vdd 0 vin track vheld input_hold
-xcmp vdd 0 ib_cmp ramp vheld cmp comparator
+xcmp vdd 0 ib_cmp ramp vheld cmp cmp_on comparator
 * ac current into the held node, to read the hold capacitance with the switch open
 ichold 0 vheld dc 0 ac 0
 * ac current into the integrator node, to read its capacitance at 1 GHz
@@ -59,7 +62,7 @@ vib_p_cmp ib_p_cmp 0 0.6
 vib_n_cmp ib_n_cmp 0 0.6
 vramp_fix ramp_fix 0 dc 0.4 ac 0
 vheld_fix held_fix 0 dc 0.4
-xcmp_alone vdd 0 ib_cmp_alone ramp_fix held_fix cmp_alone comparator
+xcmp_alone vdd 0 ib_cmp_alone ramp_fix held_fix cmp_alone cmp_on comparator
 
 * integrator source current
 * a bias, law_ref and integrator copy with the source steered into a sense

@@ -42,6 +42,12 @@ xbuf_reset reset reset_in vdd 0 sg13g2_inv_1
 xbuf_sink sink_on sink_in vdd 0 sg13g2_inv_1
 xbuf_src src_on src_in vdd 0 sg13g2_inv_1
 xbuf_track track track_in vdd 0 sg13g2_inv_1
+* comparator bias line from count 480 (224 counts into the period) to the end
+* of the window at count 257, as the logic holds it for an input beyond the
+* range; the logic drops it earlier, four counts after a trip, once every
+* figure read here has passed
+vcmp_on_in cmp_on_in 0 pulse({vdd} 0 54.6875u 1n 1n 70.80078125u 125u)
+xbuf_cmp_on cmp_on cmp_on_in vdd 0 sg13g2_inv_1
 
 xbias vdd 0 iref ib_p ib_n ib_cmp vmid bias
 xlaw vdd 0 clk ib_int law_ref
@@ -52,7 +58,7 @@ xload vdd 0 vref ramp ramp ramp_load
 vvin vin_src 0 pwl(0 0.4 505u 0.4 505.1u 0.32 630u 0.32 630.1u 0.48)
 rvin vin_src vin 1k
 xhold vdd 0 vin track vheld input_hold
-xcmp vdd 0 ib_cmp ramp vheld cmp comparator
+xcmp vdd 0 ib_cmp ramp vheld cmp cmp_on comparator
 
 * reltol is relaxed to 1e-3: law_ref's clock edges took the run at 1e-4 past
 * 20 minutes at tt. on law_ref's first sizing in the converter, the law's

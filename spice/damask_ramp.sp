@@ -11,7 +11,7 @@ xint VDD VSS ib_int vmid src_on reset sink_on vlin integrator
 xsinh VDD VSS ib_p ib_n vmid vlin ramp tail_gate_p tail_gate_p tail_gate_n tail_gate_n sinh_cell
 xload VDD VSS VREF ramp ramp ramp_load
 xhold VDD VSS vin track vheld input_hold
-xcmp VDD VSS ib_cmp ramp vheld cmp comparator
+xcmp VDD VSS ib_cmp ramp vheld cmp cmp_on comparator
 cw_ramp ramp VSS 10f
 cw_vin vin VSS 10f
 
