@@ -4,8 +4,9 @@ convert_tt: whole converter, nine inputs across the range and two beyond
 * the supply ramps from zero over 10 us and rst is released at 10 us;
 * count 0 of the first conversion then begins at clock edge 298
 * (72.8 us), and the input steps 40 us before each ramp, while the hold tracks
-* the logic loads no code from the first 3 conversions after reset, and the power
-* is taken from the second conversion after them
+* the logic loads no code from the first 3 conversions after reset
+* power.txt holds the supply's and the reference's power over each conversion's
+* whole frame of 512 counts, from count 264 of the frame before
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .model conversion_logic d_cosim simulation="$ROOT/build/cosim/conversion_cosim.so" delay=1p
@@ -45,22 +46,82 @@ xadc vdd 0 iref vref vin_cmp clk_in rst_in
 set num_threads=1
 save v(xadc.ramp) v(vin_cmp) v(xadc.reset_drv) v(valid) v(underrange) v(overrange) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdd) v(vdd) i(vvref) v(vref)
 tran 30.517578125n 1779.8789u
-meas tran supply_a avg i(vdd) from=572.7539u to=1697.7539u
-meas tran supply_v find v(vdd) at=572.7539u
-let supply_power = -supply_a * supply_v * 1e6
 * the reference is counted only while it delivers: current that returns into
 * it came from the supply, which is counted already
+let supply_power = -i(vdd) * v(vdd)
 let reference_out = -i(vvref) * v(vref)
 let reference_delivered = (reference_out + abs(reference_out)) / 2
-meas tran reference_w avg reference_delivered from=572.7539u to=1697.7539u
-meas tran reference_a avg i(vvref) from=572.7539u to=1697.7539u
-let reference_power = reference_w * 1e6
-let reference_current = -reference_a * 1e9
-let power = supply_power + reference_power
-echo "supply_uw = $&supply_power"
-echo "reference_uw = $&reference_power"
-echo "reference_mean_na = $&reference_current"
-echo "power_uw = $&power"
+echo "begin end supply reference" > power.txt
+let supply_0 = -1
+let reference_0 = -1
+meas tran supply_0 avg supply_power from=1.220703125e-05 to=1.372070313e-04
+meas tran reference_0 avg reference_delivered from=1.220703125e-05 to=1.372070313e-04
+echo "1.220703125e-05 1.372070313e-04 $&supply_0 $&reference_0" >> power.txt
+let supply_1 = -1
+let reference_1 = -1
+meas tran supply_1 avg supply_power from=1.372070313e-04 to=2.622070313e-04
+meas tran reference_1 avg reference_delivered from=1.372070313e-04 to=2.622070313e-04
+echo "1.372070313e-04 2.622070313e-04 $&supply_1 $&reference_1" >> power.txt
+let supply_2 = -1
+let reference_2 = -1
+meas tran supply_2 avg supply_power from=2.622070313e-04 to=3.872070313e-04
+meas tran reference_2 avg reference_delivered from=2.622070313e-04 to=3.872070313e-04
+echo "2.622070313e-04 3.872070313e-04 $&supply_2 $&reference_2" >> power.txt
+let supply_3 = -1
+let reference_3 = -1
+meas tran supply_3 avg supply_power from=3.872070313e-04 to=5.122070312e-04
+meas tran reference_3 avg reference_delivered from=3.872070313e-04 to=5.122070312e-04
+echo "3.872070313e-04 5.122070312e-04 $&supply_3 $&reference_3" >> power.txt
+let supply_4 = -1
+let reference_4 = -1
+meas tran supply_4 avg supply_power from=5.122070312e-04 to=6.372070312e-04
+meas tran reference_4 avg reference_delivered from=5.122070312e-04 to=6.372070312e-04
+echo "5.122070312e-04 6.372070312e-04 $&supply_4 $&reference_4" >> power.txt
+let supply_5 = -1
+let reference_5 = -1
+meas tran supply_5 avg supply_power from=6.372070313e-04 to=7.622070313e-04
+meas tran reference_5 avg reference_delivered from=6.372070313e-04 to=7.622070313e-04
+echo "6.372070313e-04 7.622070313e-04 $&supply_5 $&reference_5" >> power.txt
+let supply_6 = -1
+let reference_6 = -1
+meas tran supply_6 avg supply_power from=7.622070312e-04 to=8.872070312e-04
+meas tran reference_6 avg reference_delivered from=7.622070312e-04 to=8.872070312e-04
+echo "7.622070312e-04 8.872070312e-04 $&supply_6 $&reference_6" >> power.txt
+let supply_7 = -1
+let reference_7 = -1
+meas tran supply_7 avg supply_power from=8.872070313e-04 to=1.012207031e-03
+meas tran reference_7 avg reference_delivered from=8.872070313e-04 to=1.012207031e-03
+echo "8.872070313e-04 1.012207031e-03 $&supply_7 $&reference_7" >> power.txt
+let supply_8 = -1
+let reference_8 = -1
+meas tran supply_8 avg supply_power from=1.012207031e-03 to=1.137207031e-03
+meas tran reference_8 avg reference_delivered from=1.012207031e-03 to=1.137207031e-03
+echo "1.012207031e-03 1.137207031e-03 $&supply_8 $&reference_8" >> power.txt
+let supply_9 = -1
+let reference_9 = -1
+meas tran supply_9 avg supply_power from=1.137207031e-03 to=1.262207031e-03
+meas tran reference_9 avg reference_delivered from=1.137207031e-03 to=1.262207031e-03
+echo "1.137207031e-03 1.262207031e-03 $&supply_9 $&reference_9" >> power.txt
+let supply_10 = -1
+let reference_10 = -1
+meas tran supply_10 avg supply_power from=1.262207031e-03 to=1.387207031e-03
+meas tran reference_10 avg reference_delivered from=1.262207031e-03 to=1.387207031e-03
+echo "1.262207031e-03 1.387207031e-03 $&supply_10 $&reference_10" >> power.txt
+let supply_11 = -1
+let reference_11 = -1
+meas tran supply_11 avg supply_power from=1.387207031e-03 to=1.512207031e-03
+meas tran reference_11 avg reference_delivered from=1.387207031e-03 to=1.512207031e-03
+echo "1.387207031e-03 1.512207031e-03 $&supply_11 $&reference_11" >> power.txt
+let supply_12 = -1
+let reference_12 = -1
+meas tran supply_12 avg supply_power from=1.512207031e-03 to=1.637207031e-03
+meas tran reference_12 avg reference_delivered from=1.512207031e-03 to=1.637207031e-03
+echo "1.512207031e-03 1.637207031e-03 $&supply_12 $&reference_12" >> power.txt
+let supply_13 = -1
+let reference_13 = -1
+meas tran supply_13 avg supply_power from=1.637207031e-03 to=1.762207031e-03
+meas tran reference_13 avg reference_delivered from=1.637207031e-03 to=1.762207031e-03
+echo "1.637207031e-03 1.762207031e-03 $&supply_13 $&reference_13" >> power.txt
 linearize
 let ramp = v(xadc.ramp)
 let reset_mon = v(xadc.reset_drv)

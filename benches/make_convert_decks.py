@@ -11,6 +11,9 @@ DISCARDED = 3
 FIRST_CODE_CONVERSIONS = DISCARDED + 3
 FRAME = 512 * PERIOD
 SETTLE = 40e-6
+# each conversion's power frame starts at count 264 of the frame before, as
+# measure/convert.py expects
+FRAME_FIRST = 264 - 512
 MOVE_BEFORE = 1e-6
 HERE = Path(__file__).resolve().parent
 
@@ -45,13 +48,29 @@ def input_steps(levels, moves=None, release=RELEASE):
     return "pwl(" + " ".join(points) + ")"
 
 
+def power_lines(count0, conversions):
+    """Supply and reference power over each conversion's whole frame, into power.txt."""
+    lines = ['echo "begin end supply reference" > power.txt']
+    for index in range(conversions):
+        begin = count0 + FRAME * index + FRAME_FIRST * PERIOD
+        if begin < 0:
+            continue
+        end = begin + FRAME
+        lines += [
+            f"let supply_{index} = -1",
+            f"let reference_{index} = -1",
+            f"meas tran supply_{index} avg supply_power from={begin:.9e} to={end:.9e}",
+            f"meas tran reference_{index} avg reference_delivered from={begin:.9e} to={end:.9e}",
+            f'echo "{begin:.9e} {end:.9e} $&supply_{index} $&reference_{index}" >> power.txt',
+        ]
+    return "\n".join(lines)
+
+
 def deck(title, note, levels, moves=None, probes=(), release=RELEASE, discarded=0):
     """The first `discarded` levels are converted while the logic loads nothing, and the power is taken after them."""
     conversions = len(levels)
     count0 = first_count0(release)
     stop = count0 + FRAME * (conversions - 1) + 320 * PERIOD + 4e-6
-    power_from = count0 + FRAME * (discarded + 1)
-    power_to = count0 + FRAME * (conversions - 1)
     if release > SUPPLY_RISE:
         reset_line = f"pwl(0 0 1u {{vdd}} {us(release)} {{vdd}} {us(release + 1e-9)} 0)"
     else:
@@ -59,8 +78,7 @@ def deck(title, note, levels, moves=None, probes=(), release=RELEASE, discarded=
     discard_note = ""
     if discarded:
         discard_note = (
-            f"\n* the logic loads no code from the first {discarded} conversions after reset, and the power"
-            "\n* is taken from the second conversion after them"
+            f"\n* the logic loads no code from the first {discarded} conversions after reset"
         )
     return f"""{title}
 * {note}
@@ -68,6 +86,8 @@ def deck(title, note, levels, moves=None, probes=(), release=RELEASE, discarded=
 * the supply ramps from zero over {SUPPLY_RISE * 1e6:.0f} us and rst is released at {release * 1e6:.0f} us;
 * count 0 of the first conversion then begins at clock edge {round(count0 / PERIOD)}
 * ({count0 * 1e6:.1f} us), and the input steps 40 us before each ramp, while the hold tracks{discard_note}
+* power.txt holds the supply's and the reference's power over each conversion's
+* whole frame of 512 counts, from count 264 of the frame before
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .model conversion_logic d_cosim simulation="$ROOT/build/cosim/conversion_cosim.so" delay=1p
@@ -107,22 +127,12 @@ xadc vdd 0 iref vref vin_cmp clk_in rst_in
 set num_threads=1
 save{''.join(f' v(xadc.{probe})' for probe in probes)} v(xadc.ramp) v(vin_cmp) v(xadc.reset_drv) v(valid) v(underrange) v(overrange) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdd) v(vdd) i(vvref) v(vref)
 tran 30.517578125n {us(stop)}
-meas tran supply_a avg i(vdd) from={us(power_from)} to={us(power_to)}
-meas tran supply_v find v(vdd) at={us(power_from)}
-let supply_power = -supply_a * supply_v * 1e6
 * the reference is counted only while it delivers: current that returns into
 * it came from the supply, which is counted already
+let supply_power = -i(vdd) * v(vdd)
 let reference_out = -i(vvref) * v(vref)
 let reference_delivered = (reference_out + abs(reference_out)) / 2
-meas tran reference_w avg reference_delivered from={us(power_from)} to={us(power_to)}
-meas tran reference_a avg i(vvref) from={us(power_from)} to={us(power_to)}
-let reference_power = reference_w * 1e6
-let reference_current = -reference_a * 1e9
-let power = supply_power + reference_power
-echo "supply_uw = $&supply_power"
-echo "reference_uw = $&reference_power"
-echo "reference_mean_na = $&reference_current"
-echo "power_uw = $&power"
+{power_lines(count0, conversions)}
 linearize
 let ramp = v(xadc.ramp)
 let reset_mon = v(xadc.reset_drv)

@@ -10,6 +10,7 @@ reaches the input; the code error is the latched code less that count.
 import argparse
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -18,9 +19,15 @@ from measure.waveform import WaveformError, bench_file, read_named_table, run_po
 
 RESET_COUNT = 256
 READ_COUNT = 320
+FRAME_COUNTS = 512
+# a conversion's frame starts at count 264 of the frame before, after that
+# window has closed at count 257, so it holds the comparator from count 480
+# to the trip, the tracking before it and the ramp
+FRAME_FIRST = 264 - FRAME_COUNTS
 LOGIC_HIGH = 0.5
 CODE_BITS = [f"code{bit}" for bit in range(8)]
 COLUMNS = ["ramp", "vin_cmp", "reset_mon", "valid", "underrange", "overrange", "done", *CODE_BITS]
+POWER_HEADER = ["begin", "end", "supply", "reference"]
 
 
 @dataclass(frozen=True)
@@ -32,6 +39,7 @@ class Conversion:
     underrange: bool
     overrange: bool
     strobes: int
+    start: float = 0.0
 
     @property
     def in_range(self):
@@ -107,6 +115,7 @@ def conversions(table, period=PERIOD, origin=0.0):
                 underrange=level("underrange"),
                 overrange=level("overrange"),
                 strobes=int(np.count_nonzero(after_ramp)),
+                start=float(start),
             )
         )
     return result
@@ -139,6 +148,59 @@ def report(results, low=0.30, high=0.50):
             f"input {worst.vin:.4f} V: crossing count {worst.crossing}, valid {worst.valid}, so no code error is defined"
         )
     figures.append(("code_error", abs(worst.error)))
+    return figures
+
+
+def read_frames(path):
+    """The convert decks' power table: frame begin and end, s, supply and reference power, W."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such table")
+    lines = path.read_text().split("\n")
+    if lines[0].split() != POWER_HEADER:
+        raise WaveformError(f"{path}: header is not {' '.join(POWER_HEADER)}")
+    frames = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            values = []
+        if len(values) != len(POWER_HEADER) or not all(np.isfinite(values)):
+            raise WaveformError(f"{path}, line {number}: unreadable: {line!r}")
+        frames.append(tuple(values))
+    if not frames:
+        raise WaveformError(f"{path}: no frame")
+    return frames
+
+
+def power_report(frames, results, period=PERIOD):
+    """The largest whole-frame power over the conversions, with its parts, the mean and each conversion's."""
+    if not results:
+        raise WaveformError("no whole conversion in the record")
+    figures = []
+    totals = []
+    for item in results:
+        begin = item.start + FRAME_FIRST * period
+        found = [frame for frame in frames if abs(frame[0] - begin) < 0.5 * period]
+        if len(found) != 1:
+            raise WaveformError(f"{len(found)} power frames start near {begin:.6g} s, one expected")
+        _, end, supply, reference = found[0]
+        if abs(end - begin - FRAME_COUNTS * period) > 0.5 * period:
+            raise WaveformError(f"the power frame from {begin:.6g} s is not {FRAME_COUNTS} counts long")
+        if supply <= 0 or reference < 0:
+            raise WaveformError(f"the power frame from {begin:.6g} s has no measured power")
+        totals.append((supply + reference, supply, reference, item.vin))
+        figures.append((f"power_{round(item.vin * 1e3):d}mv_uw", (supply + reference) * 1e6))
+    worst = max(totals)
+    figures += [
+        ("power_uw", worst[0] * 1e6),
+        ("supply_uw", worst[1] * 1e6),
+        ("reference_uw", worst[2] * 1e6),
+        ("power_worst_input_mv", worst[3] * 1e3),
+        ("power_mean_uw", float(np.mean([total[0] for total in totals])) * 1e6),
+    ]
     return figures
 
 
@@ -184,6 +246,8 @@ def main(argv=None):
     parser.add_argument("--clock-origin", type=float, default=0.0, help="time of a rising clock edge, s")
     parser.add_argument("--discarded", type=int, default=0,
                         help="conversions after reset from which the logic loads no code")
+    parser.add_argument("--power", default="power.txt",
+                        help="the deck's table of whole-frame power, read unless --first-code")
     parser.add_argument("--first-code", action="store_true",
                         help="a run from reset with a still input: valid codes against the settled code")
     args = parser.parse_args(argv)
@@ -195,7 +259,8 @@ def main(argv=None):
             raise WaveformError(f"{len(results)} whole conversions in the record, expected {args.conversions}")
         if args.first_code:
             return first_code_report(results, args.discarded)
-        return report(results[args.discarded:])
+        judged = results[args.discarded:]
+        return report(judged) + power_report(read_frames(bench_file(args.power)), judged)
 
     return run_post("convert", measure)
 

@@ -3,7 +3,7 @@ import pytest
 
 from measure import convert
 from measure.waveform import WaveformError
-from synthetic import conversion_record, sinh_ramp, write_named_table
+from synthetic import conversion_record, sinh_ramp, write_named_table, write_power_table
 
 RAMP = sinh_ramp()
 
@@ -72,9 +72,11 @@ def test_table_round_trip_and_count(tmp_path, capsys):
     inputs = [0.3, 0.4, 0.5]
     path = tmp_path / "record.txt"
     write_named_table(path, conversion_record(inputs, [crossing_of(v) + 1 for v in inputs]))
-    assert convert.main([str(path), "--conversions", "3"]) == 0
+    power = tmp_path / "power.txt"
+    write_power_table(power, [3e-6] * 3)
+    assert convert.main([str(path), "--conversions", "3", "--power", str(power)]) == 0
     assert "code_error = 1" in capsys.readouterr().out
-    assert convert.main([str(path), "--conversions", "4"]) == 1
+    assert convert.main([str(path), "--conversions", "4", "--power", str(power)]) == 1
 
 
 def test_discarded_conversions_are_not_judged(tmp_path, capsys):
@@ -82,13 +84,15 @@ def test_discarded_conversions_are_not_judged(tmp_path, capsys):
     codes = [0, 0, crossing_of(0.3), crossing_of(0.4), crossing_of(0.5) + 2]
     path = tmp_path / "record.txt"
     write_named_table(path, conversion_record(inputs, codes, loaded=[False, False, True, True, True]))
-    assert convert.main([str(path), "--conversions", "5", "--discarded", "2"]) == 0
+    power = tmp_path / "power.txt"
+    write_power_table(power, [3e-6] * 5)
+    assert convert.main([str(path), "--conversions", "5", "--discarded", "2", "--power", str(power)]) == 0
     out = capsys.readouterr().out
     assert "code_error = 2" in out
     assert "invalid_conversions = 0" in out
     assert "done_missed = 0" in out
     # a judged conversion that loaded nothing has no code error
-    assert convert.main([str(path), "--conversions", "5", "--discarded", "1"]) == 1
+    assert convert.main([str(path), "--conversions", "5", "--discarded", "1", "--power", str(power)]) == 1
 
 
 def test_missing_column_fails(tmp_path):
@@ -105,6 +109,75 @@ def test_truncated_record_fails(tmp_path):
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
     assert convert.main([str(path), "--conversions", "2"]) == 1
+
+
+# power over each conversion's whole frame
+
+POWER_INPUTS = [0.3, 0.4, 0.55]
+
+
+def power_figures(tmp_path, powers, **options):
+    columns = conversion_record(POWER_INPUTS, [crossing_of(0.3), crossing_of(0.4), 255])
+    path = tmp_path / "power.txt"
+    write_power_table(path, powers, **options)
+    return dict(convert.power_report(convert.read_frames(path), run(columns)))
+
+
+@pytest.mark.parametrize("powers", [(3e-6, 4e-6, 6e-6), (6e-6, 4e-6, 3e-6), (4e-6, 6e-6, 3e-6)])
+def test_power_is_the_largest_frame_in_any_order(tmp_path, powers):
+    figures = power_figures(tmp_path, powers)
+    assert figures["power_uw"] == pytest.approx(6.2, rel=1e-6)
+    assert figures["supply_uw"] == pytest.approx(6.0, rel=1e-6)
+    assert figures["reference_uw"] == pytest.approx(0.2, rel=1e-6)
+    assert figures["power_mean_uw"] == pytest.approx(13.0 / 3 + 0.2, rel=1e-6)
+    worst = POWER_INPUTS[powers.index(6e-6)]
+    assert figures["power_worst_input_mv"] == pytest.approx(worst * 1e3)
+    assert figures[f"power_{round(worst * 1e3)}mv_uw"] == pytest.approx(6.2, rel=1e-6)
+
+
+def test_power_adds_the_reference(tmp_path):
+    figures = power_figures(tmp_path, (3e-6, 3e-6, 3e-6), reference_power=1e-6)
+    assert figures["power_uw"] == pytest.approx(4.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("first", [-256, -240])
+def test_frame_not_where_a_conversion_needs_it_fails(tmp_path, first):
+    with pytest.raises(WaveformError, match="power frames start near"):
+        power_figures(tmp_path, (3e-6, 3e-6, 3e-6), first=first)
+
+
+def test_missing_frame_fails(tmp_path):
+    with pytest.raises(WaveformError, match="0 power frames"):
+        power_figures(tmp_path, (3e-6, 3e-6))
+
+
+def test_unmeasured_frame_fails(tmp_path):
+    with pytest.raises(WaveformError, match="no measured power"):
+        power_figures(tmp_path, (3e-6, -1, 3e-6))
+
+
+@pytest.mark.parametrize("text", ["", "begin end supply\n1 2 3\n", "begin end supply reference\n1 2 x 4\n",
+                                  "begin end supply reference\n"])
+def test_garbled_power_table_fails(tmp_path, text):
+    path = tmp_path / "power.txt"
+    path.write_text(text)
+    with pytest.raises(WaveformError):
+        convert.read_frames(path)
+    with pytest.raises(WaveformError, match="no such table"):
+        convert.read_frames(tmp_path / "absent.txt")
+
+
+def test_power_in_the_bench_output(tmp_path, capsys):
+    inputs = [0.3, 0.4]
+    path = tmp_path / "record.txt"
+    write_named_table(path, conversion_record(inputs, [crossing_of(v) for v in inputs]))
+    power = tmp_path / "power.txt"
+    write_power_table(power, (2e-6, 5e-6))
+    assert convert.main([str(path), "--conversions", "2", "--power", str(power)]) == 0
+    out = capsys.readouterr().out
+    assert "power_uw = 5.2" in out
+    assert "power_mean_uw = 3.7" in out
+    assert convert.main([str(path), "--conversions", "2", "--power", str(tmp_path / "absent.txt")]) == 1
 
 
 # runs from reset with a still input

@@ -81,6 +81,16 @@ def conversion_record(inputs, codes, flags=None, per_count=2, lead_counts=40, ra
     return columns
 
 
+def write_power_table(path, powers, reference_power=0.2e-6, lead_counts=40, first=-248):
+    """The convert decks' power table for conversion_record's conversions: each
+    frame of 512 counts starts `first` counts from its conversion's count 0."""
+    lines = ["begin end supply reference"]
+    for index, power in enumerate(powers):
+        begin = (lead_counts + 512 * index + first) * PERIOD
+        lines.append(f"{begin:.10e} {begin + 512 * PERIOD:.10e} {power:.6e} {reference_power:.6e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
 def write_named_table(path, columns):
     names = ["time"] + [name for name in columns if name != "time"]
     data = np.column_stack([columns[name] for name in names])
