@@ -32,10 +32,16 @@ export CTS_BUF_DISTANCE = 100
 # no harm at 4 MHz
 export CTS_BUF_LIST = sg13g2_buf_1
 
-# tracks on the cells' grid and a layer adjustment of 0.3, from files that
-# run.py writes into the work folder
+# a tree on the event clock alone: the free clock and the synchroniser's clock
+# drive two and three pins, and the ripple stages one stage each
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
+  -sink_clustering_size 8 -buf_list sg13g2_buf_1 -clk_nets event_clk
+
+# tracks on the cells' grid, a layer adjustment of 0.3 and the ripple stages'
+# inverters kept through CTS, from files that run.py writes into the work folder
 export MAKE_TRACKS   = $(WORK_HOME)/tracks.tcl
 export FASTROUTE_TCL = $(WORK_HOME)/fastroute.tcl
+export PRE_CTS_TCL   = $(WORK_HOME)/ripple.tcl
 
 # decap cells break rule M1.b
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -7,6 +7,15 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 # the gated clocks are clk through each sg13g2_lgcp_1, and its own setup and
 # hold arcs time the enable, so they need no generated clock
 
+# the ripple counter's first stage toggles on the falling edge of clk, and
+# each later stage on the rise of the inverted bit before it
+create_generated_clock -name count_0 -source [get_ports clk] -edges {2 4 6} \
+  [get_pins stage_0_invert/Y]
+for {set stage 1} {$stage < 8} {incr stage} {
+  create_generated_clock -name count_$stage -master_clock count_[expr {$stage - 1}] \
+    -divide_by 2 -source [get_pins stage_${stage}_cell/CLK] [get_pins stage_${stage}_invert/Y]
+}
+
 set_timing_derate -early -cell_delay -net_delay 0.95
 set_timing_derate -late -cell_delay -net_delay 1.05
 

@@ -28,6 +28,13 @@ make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
 make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
 """
 
+# the flow's repair_clock_inverters clones every inverter on a clock net, and
+# OpenROAD then crashes on the generated clocks that the SDC puts on the ripple
+# stages' inverters
+RIPPLE = """\
+set_dont_touch [get_cells stage_*_invert]
+"""
+
 FASTROUTE = """\
 set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
@@ -79,15 +86,16 @@ module activity;
       count = (count + 1) % 512;
     track_last = track;
 
-    // the comparator trips on the ramp and falls back as it resets
+    // the comparator trips on the ramp
     if (count == trips[conversion % 4])
       #40 cmp = 1'b1;
-    if (count == 256) begin
-      #40 cmp = 1'b0;
-      if (ramps > DISCARDED)
-        conversion = conversion + 1;
-    end
+    if (count == 256 && ramps > DISCARDED)
+      conversion = conversion + 1;
   end
+
+  // and its output is clamped low while its bias line is off
+  always @(negedge cmp_on)
+    #5 cmp = 1'b0;
 
   always @(negedge done)
     if (count >= 0)
@@ -163,6 +171,7 @@ def main():
     WORK.mkdir(parents=True)
     (WORK / "tracks.tcl").write_text(TRACKS)
     (WORK / "fastroute.tcl").write_text(FASTROUTE)
+    (WORK / "ripple.tcl").write_text(RIPPLE)
     run(["make", "-f", flow_home / "Makefile", f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
          f"WORK_HOME={WORK}", "NUM_CORES=2"], BUILD / "flow.log", WORK)
     for result in ("6_final.odb", "6_final.gds", "6_final.v", "6_final.spef"):

@@ -41,37 +41,34 @@ module conversion_control (
 
   logic       reset_hold;
   logic       reset_n;
-  logic [8:0] count;
+  logic       clk_n;
   logic [8:0] count_next;
+  logic [8:0] count_next_n;
   logic       src_next;
   logic       reset_next;
   logic       sink_next;
   logic       track_next;
   logic       cmp_on_next;
   logic       phase_change;
-  logic       phase_clk;
   logic       sync_enable;
   logic       sync_clk;
-  logic       flag_enable;
-  logic       flag_clk;
+  logic       event_enable;
+  logic       event_clk;
   logic       compare_meta;
   logic       compare_sync;
-  logic       compare_last;
-  logic       compare_rise;
+  logic       before_window;
   logic       window_start;
   logic       in_window;
+  logic       trip;
   logic       armed;
   logic [SEEN_BITS - 1:0] ramps_seen;
   logic       found;
   logic       below_window;
-  logic [7:0] trip_code;
-  logic       capture;
-  logic       capture_clk;
+  logic [7:0] trip_count;
   logic       load;
-  logic       load_clk;
 
-  // reset synchroniser
-  always_ff @(posedge clk or posedge rst) begin
+  // reset synchroniser, clocked through the event gate until it releases
+  always_ff @(posedge event_clk or posedge rst) begin
     if (rst) begin
       reset_hold <= 1'b0;
       reset_n    <= 1'b0;
@@ -81,17 +78,25 @@ module conversion_control (
     end
   end
 
-  // counter
-  assign count_next = count + 9'd1;
+  // ripple counter
+  // only the first stage sees the clock, on its falling edge, and each later
+  // stage toggles as the one before it falls. The count thus runs half a count
+  // ahead and has settled long before the rising edge, and at that edge it
+  // holds the count the edge starts. The last stage holds its bit inverted,
+  // so the count resets to 256.
+  assign clk_n = !clk;
 
-  always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n)
-      count <= RESET_FIRST;
-    else
-      count <= count_next;
-  end
+  ripple_stage stage_0 (.clock(clk_n),           .reset_n, .count(count_next[0]),   .count_n(count_next_n[0]));
+  ripple_stage stage_1 (.clock(count_next_n[0]), .reset_n, .count(count_next[1]),   .count_n(count_next_n[1]));
+  ripple_stage stage_2 (.clock(count_next_n[1]), .reset_n, .count(count_next[2]),   .count_n(count_next_n[2]));
+  ripple_stage stage_3 (.clock(count_next_n[2]), .reset_n, .count(count_next[3]),   .count_n(count_next_n[3]));
+  ripple_stage stage_4 (.clock(count_next_n[3]), .reset_n, .count(count_next[4]),   .count_n(count_next_n[4]));
+  ripple_stage stage_5 (.clock(count_next_n[4]), .reset_n, .count(count_next[5]),   .count_n(count_next_n[5]));
+  ripple_stage stage_6 (.clock(count_next_n[5]), .reset_n, .count(count_next[6]),   .count_n(count_next_n[6]));
+  ripple_stage stage_7 (.clock(count_next_n[6]), .reset_n, .count(count_next[7]),   .count_n(count_next_n[7]));
+  ripple_stage stage_8 (.clock(count_next_n[7]), .reset_n, .count(count_next_n[8]), .count_n(count_next[8]));
 
-  // phase decode, clocked only when a line changes
+  // phase decode
   assign src_next     = count_next < RESET_FIRST || count_next >= PREROLL_FIRST;
   assign reset_next   = count_next >= RESET_FIRST && count_next < PREDISCHARGE_FIRST;
   assign sink_next    = count_next >= PREDISCHARGE_FIRST && count_next < PREROLL_FIRST;
@@ -100,13 +105,35 @@ module conversion_control (
   assign phase_change = {src_next, reset_next, sink_next, track_next, cmp_on_next}
                         != {src_on, reset, sink_on, track, cmp_on};
 
-  clock_gate phase_gate (
+  // window decode, on the count that the coming edge starts, so a test for
+  // the count k that the edge ends reads k + 1
+  assign before_window = count_next == WINDOW_FIRST;
+  assign window_start  = count_next == WINDOW_FIRST + 9'd1;
+  assign in_window     = count_next > WINDOW_FIRST + 9'd1 && count_next <= WINDOW_LAST + 9'd1;
+  assign trip          = in_window && !found && compare_sync;
+
+  // clock gates
+  // the synchroniser is clocked from count 509 until the trip is found or the
+  // window ends, so that it holds fresh samples from count 0 on. The event
+  // gate passes that clock only at the counts where a rare register changes.
+  assign event_enable = !reset_n || phase_change || before_window || window_start || trip || load || done;
+  assign sync_enable  = count_next > SYNC_FIRST || count_next <= WINDOW_FIRST + 9'd1
+                        || (count_next <= WINDOW_LAST + 9'd1 && !found);
+
+  clock_gate sync_gate (
     .clk       (clk),
-    .enable    (phase_change),
-    .gated_clk (phase_clk)
+    .enable    (sync_enable || event_enable),
+    .gated_clk (sync_clk)
   );
 
-  always_ff @(posedge phase_clk or negedge reset_n) begin
+  clock_gate event_gate (
+    .clk       (sync_clk),
+    .enable    (event_enable),
+    .gated_clk (event_clk)
+  );
+
+  // phase lines
+  always_ff @(posedge event_clk or negedge reset_n) begin
     if (!reset_n) begin
       src_on  <= 1'b0;
       reset   <= 1'b1;
@@ -122,63 +149,41 @@ module conversion_control (
     end
   end
 
-  // comparator synchroniser, clocked from count 509 to the window's end
-  // so that it holds fresh samples from count 0 on
-  assign sync_enable = count >= SYNC_FIRST || count <= WINDOW_LAST;
-
-  clock_gate sync_gate (
-    .clk       (clk),
-    .enable    (sync_enable),
-    .gated_clk (sync_clk)
-  );
-
+  // comparator synchroniser
   always_ff @(posedge sync_clk or negedge reset_n) begin
     if (!reset_n) begin
       compare_meta <= 1'b0;
       compare_sync <= 1'b0;
-      compare_last <= 1'b0;
     end else begin
       compare_meta <= cmp;
       compare_sync <= compare_meta;
-      compare_last <= compare_sync;
     end
   end
 
-  assign compare_rise = compare_sync && !compare_last;
-
   // trip capture
-  assign window_start = count == WINDOW_FIRST;
-  assign in_window    = count > WINDOW_FIRST && count <= WINDOW_LAST;
-  assign capture      = window_start || (in_window && !found && compare_rise);
-
-  clock_gate capture_gate (
-    .clk       (clk),
-    .enable    (capture),
-    .gated_clk (capture_clk)
-  );
-
-  always_ff @(posedge capture_clk or negedge reset_n) begin
+  // below_window takes the comparator of count 511 a count ahead of the
+  // window, so the synchroniser needs no third flop. Only the first high
+  // sample after a low one at the window start is a trip, since the search
+  // stops once found is set.
+  always_ff @(posedge event_clk or negedge reset_n) begin
     if (!reset_n) begin
       found        <= 1'b0;
       below_window <= 1'b0;
-      trip_code    <= 8'd0;
-    end else begin
-      found        <= window_start ? compare_sync : 1'b1;
-      below_window <= window_start && compare_sync && compare_last;
-      trip_code    <= window_start ? 8'd0 : 8'(count - WINDOW_FIRST);
+      trip_count   <= 8'd0;
+    end else if (before_window) begin
+      below_window <= compare_sync;
+    end else if (window_start) begin
+      found        <= compare_sync;
+      below_window <= below_window && compare_sync;
+      trip_count   <= count_next[7:0];
+    end else if (trip) begin
+      found        <= 1'b1;
+      trip_count   <= count_next[7:0];
     end
   end
 
   // a code is stored only from the first whole ramp after the discarded ones
-  assign flag_enable = load || done || (window_start && !armed);
-
-  clock_gate flag_gate (
-    .clk       (clk),
-    .enable    (flag_enable),
-    .gated_clk (flag_clk)
-  );
-
-  always_ff @(posedge flag_clk or negedge reset_n) begin
+  always_ff @(posedge event_clk or negedge reset_n) begin
     if (!reset_n)
       ramps_seen <= '0;
     else if (window_start && !armed)
@@ -187,23 +192,17 @@ module conversion_control (
 
   assign armed = ramps_seen > SEEN_BITS'(DISCARDED);
 
-  assign load = armed && count == LOAD_COUNT;
+  assign load = armed && count_next == LOAD_COUNT + 9'd1;
 
-  // result register, clocked only at the load
-  clock_gate load_gate (
-    .clk       (clk),
-    .enable    (load),
-    .gated_clk (load_clk)
-  );
-
-  always_ff @(posedge load_clk or negedge reset_n) begin
+  // result register
+  always_ff @(posedge event_clk or negedge reset_n) begin
     if (!reset_n) begin
       code       <= 8'd0;
       valid      <= 1'b0;
       underrange <= 1'b0;
       overrange  <= 1'b0;
-    end else begin
-      code       <= found ? trip_code : 8'd255;
+    end else if (load) begin
+      code       <= found ? trip_count - 8'(WINDOW_FIRST + 9'd1) : 8'd255;
       valid      <= 1'b1;
       underrange <= below_window;
       overrange  <= !found;
@@ -211,12 +210,43 @@ module conversion_control (
   end
 
   // one-count strobe with each new code
-  always_ff @(posedge flag_clk or negedge reset_n) begin
+  always_ff @(posedge event_clk or negedge reset_n) begin
     if (!reset_n)
       done <= 1'b0;
     else
       done <= load;
   end
+
+endmodule
+
+module ripple_stage (
+  input  logic clock,
+  input  logic reset_n,
+  output logic count,
+  output logic count_n
+);
+
+`ifdef SYNTHESIS
+  sg13g2_dfrbpq_1 cell (
+    .CLK     (clock),
+    .D       (count_n),
+    .RESET_B (reset_n),
+    .Q       (count)
+  );
+
+  sg13g2_inv_1 invert (
+    .A (count),
+    .Y (count_n)
+  );
+`else
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n)
+      count <= 1'b0;
+    else
+      count <= count_n;
+
+  assign count_n = !count;
+`endif
 
 endmodule
 
