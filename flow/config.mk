@@ -18,6 +18,11 @@ override export DONT_USE_CELLS = sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2
 export CORE_UTILIZATION = 50
 export PLACE_DENSITY    = 0.7
 
+# timing-driven placement stops OpenROAD on an assertion in its required-time
+# search once the ripple stages carry generated clocks, and every path has
+# more than 4 ns of slack without it
+export GPL_TIMING_DRIVEN = 0
+
 # timing repair at both corners
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
@@ -32,16 +37,18 @@ export CTS_BUF_DISTANCE = 100
 # no harm at 4 MHz
 export CTS_BUF_LIST = sg13g2_buf_1
 
-# a tree on the event clock alone: the free clock and the synchroniser's clock
-# drive two and three pins, and the ripple stages one stage each
+# the flow's own arguments, to which cts_setup.tcl adds the nets: trees on
+# the event clock and the gated clocks behind it alone, since the free clock
+# and the synchroniser's clock drive two and three pins, and each ripple stage
+# clocks one stage
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
-  -sink_clustering_size 8 -buf_list sg13g2_buf_1 -clk_nets event_clk
+  -sink_clustering_size 8 -buf_list sg13g2_buf_1
 
-# tracks on the cells' grid, a layer adjustment of 0.3 and the ripple stages'
-# inverters kept through CTS, from files that run.py writes into the work folder
+# tracks on the cells' grid, a layer adjustment of 0.3 and the clock nets for
+# CTS, from files that run.py writes into the work folder
 export MAKE_TRACKS   = $(WORK_HOME)/tracks.tcl
 export FASTROUTE_TCL = $(WORK_HOME)/fastroute.tcl
-export PRE_CTS_TCL   = $(WORK_HOME)/ripple.tcl
+export PRE_CTS_TCL   = $(WORK_HOME)/cts_setup.tcl
 
 # decap cells break rule M1.b
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

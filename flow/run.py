@@ -28,11 +28,18 @@ make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
 make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
 """
 
-# the flow's repair_clock_inverters clones every inverter on a clock net, and
-# OpenROAD then crashes on the generated clocks that the SDC puts on the ripple
-# stages' inverters
-RIPPLE = """\
+# before CTS: the flow's repair_clock_inverters clones every inverter on a
+# clock net, and OpenROAD then crashes on the generated clocks that the SDC
+# puts on the ripple stages' inverters, so those are kept. Trees are built on
+# the gated clocks behind the event gate alone, found from the gates' outputs
+# since synthesis names each net after any one of its pins.
+CTS_SETUP = """\
 set_dont_touch [get_cells stage_*_invert]
+set nets {}
+foreach gate {event_gate capture_gate discard_gate load_gate} {
+  lappend nets [get_full_name [get_nets -of_objects [get_pins ${gate}_cell/GCLK]]]
+}
+set ::env(CTS_ARGS) "$::env(CTS_ARGS) -clk_nets {$nets}"
 """
 
 FASTROUTE = """\
@@ -171,7 +178,7 @@ def main():
     WORK.mkdir(parents=True)
     (WORK / "tracks.tcl").write_text(TRACKS)
     (WORK / "fastroute.tcl").write_text(FASTROUTE)
-    (WORK / "ripple.tcl").write_text(RIPPLE)
+    (WORK / "cts_setup.tcl").write_text(CTS_SETUP)
     run(["make", "-f", flow_home / "Makefile", f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
          f"WORK_HOME={WORK}", "NUM_CORES=2"], BUILD / "flow.log", WORK)
     for result in ("6_final.odb", "6_final.gds", "6_final.v", "6_final.spef"):

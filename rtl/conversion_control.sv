@@ -44,6 +44,11 @@ module conversion_control (
   logic       clk_n;
   logic [8:0] count_next;
   logic [8:0] count_next_n;
+  logic       near_block;
+  logic [1:0] block_bits;
+  logic       near_edge;
+  logic [1:0] edge_bits;
+  logic [8:0] decode_count;
   logic       src_next;
   logic       reset_next;
   logic       sink_next;
@@ -54,6 +59,11 @@ module conversion_control (
   logic       sync_clk;
   logic       event_enable;
   logic       event_clk;
+  logic       capture;
+  logic       capture_clk;
+  logic       discard_step;
+  logic       discard_clk;
+  logic       load_clk;
   logic       compare_meta;
   logic       compare_sync;
   logic       before_window;
@@ -64,6 +74,7 @@ module conversion_control (
   logic [SEEN_BITS - 1:0] ramps_seen;
   logic       found;
   logic       below_window;
+  logic [7:0] capture_count;
   logic [7:0] trip_count;
   logic       load;
 
@@ -96,29 +107,68 @@ module conversion_control (
   ripple_stage stage_7 (.clock(count_next_n[6]), .reset_n, .count(count_next[7]),   .count_n(count_next_n[7]));
   ripple_stage stage_8 (.clock(count_next_n[7]), .reset_n, .count(count_next_n[8]), .count_n(count_next[8]));
 
+  // the count's four fast bits reach the decode only near a count where one
+  // of its outputs changes, and read as zero elsewhere, which keeps their
+  // toggling off most of the logic. Bits 3 and 2 pass in the 16-count blocks
+  // that hold such a count, and bits 1 and 0 in the 4-count blocks.
+  function automatic logic near(input logic [8:0] value, input logic [8:0] mask);
+    near = ((value ^ RESET_FIRST) & mask) == 9'd0
+           || ((value ^ PREDISCHARGE_FIRST) & mask) == 9'd0
+           || ((value ^ PREROLL_FIRST) & mask) == 9'd0
+           || ((value ^ CMP_ON_FIRST) & mask) == 9'd0
+           || ((value ^ WINDOW_FIRST) & mask) == 9'd0
+           || ((value ^ (WINDOW_FIRST + 9'd2)) & mask) == 9'd0
+           || ((value ^ (WINDOW_LAST + 9'd1)) & mask) == 9'd0
+           || ((value ^ (WINDOW_LAST + 9'd2)) & mask) == 9'd0
+           || ((value ^ (LOAD_COUNT + 9'd2)) & mask) == 9'd0
+           || ((value ^ (SYNC_FIRST + 9'd1)) & mask) == 9'd0;
+  endfunction
+
+  assign near_block = near(count_next, 9'b111110000);
+
+  hold_low block_hold [1:0] (
+    .data   (count_next[3:2]),
+    .enable (near_block),
+    .gated  (block_bits)
+  );
+
+  assign near_edge = near({count_next[8:4], block_bits, 2'b00}, 9'b111111100);
+
+  hold_low edge_hold [1:0] (
+    .data   (count_next[1:0]),
+    .enable (near_edge),
+    .gated  (edge_bits)
+  );
+
+  assign decode_count = {count_next[8:4], block_bits, edge_bits};
+
   // phase decode
-  assign src_next     = count_next < RESET_FIRST || count_next >= PREROLL_FIRST;
-  assign reset_next   = count_next >= RESET_FIRST && count_next < PREDISCHARGE_FIRST;
-  assign sink_next    = count_next >= PREDISCHARGE_FIRST && count_next < PREROLL_FIRST;
-  assign track_next   = count_next >= RESET_FIRST && count_next < HOLD_FIRST;
-  assign cmp_on_next  = count_next >= CMP_ON_FIRST || (cmp_on && count_next <= WINDOW_LAST && !(in_window && found));
+  assign src_next     = decode_count < RESET_FIRST || decode_count >= PREROLL_FIRST;
+  assign reset_next   = decode_count >= RESET_FIRST && decode_count < PREDISCHARGE_FIRST;
+  assign sink_next    = decode_count >= PREDISCHARGE_FIRST && decode_count < PREROLL_FIRST;
+  assign track_next   = decode_count >= RESET_FIRST && decode_count < HOLD_FIRST;
+  assign cmp_on_next  = decode_count >= CMP_ON_FIRST
+                        || (cmp_on && decode_count <= WINDOW_LAST && !(in_window && found));
   assign phase_change = {src_next, reset_next, sink_next, track_next, cmp_on_next}
                         != {src_on, reset, sink_on, track, cmp_on};
 
   // window decode, on the count that the coming edge starts, so a test for
   // the count k that the edge ends reads k + 1
-  assign before_window = count_next == WINDOW_FIRST;
-  assign window_start  = count_next == WINDOW_FIRST + 9'd1;
-  assign in_window     = count_next > WINDOW_FIRST + 9'd1 && count_next <= WINDOW_LAST + 9'd1;
+  assign before_window = decode_count == WINDOW_FIRST;
+  assign window_start  = decode_count == WINDOW_FIRST + 9'd1;
+  assign in_window     = decode_count > WINDOW_FIRST + 9'd1 && decode_count <= WINDOW_LAST + 9'd1;
   assign trip          = in_window && !found && compare_sync;
 
   // clock gates
   // the synchroniser is clocked from count 509 until the trip is found or the
   // window ends, so that it holds fresh samples from count 0 on. The event
-  // gate passes that clock only at the counts where a rare register changes.
-  assign event_enable = !reset_n || phase_change || before_window || window_start || trip || load || done;
-  assign sync_enable  = count_next > SYNC_FIRST || count_next <= WINDOW_FIRST + 9'd1
-                        || (count_next <= WINDOW_LAST + 9'd1 && !found);
+  // gate passes that clock only at the counts where a rare register changes,
+  // and the gates behind it pass each group of those its own edges.
+  assign capture      = before_window || window_start || trip;
+  assign discard_step = window_start && !armed;
+  assign event_enable = !reset_n || phase_change || capture || load || done;
+  assign sync_enable  = decode_count > SYNC_FIRST || decode_count <= WINDOW_FIRST + 9'd1
+                        || (decode_count <= WINDOW_LAST + 9'd1 && !found);
 
   clock_gate sync_gate (
     .clk       (clk),
@@ -130,6 +180,24 @@ module conversion_control (
     .clk       (sync_clk),
     .enable    (event_enable),
     .gated_clk (event_clk)
+  );
+
+  clock_gate capture_gate (
+    .clk       (event_clk),
+    .enable    (capture),
+    .gated_clk (capture_clk)
+  );
+
+  clock_gate discard_gate (
+    .clk       (event_clk),
+    .enable    (discard_step),
+    .gated_clk (discard_clk)
+  );
+
+  clock_gate load_gate (
+    .clk       (event_clk),
+    .enable    (load),
+    .gated_clk (load_clk)
   );
 
   // phase lines
@@ -164,44 +232,50 @@ module conversion_control (
   // below_window takes the comparator of count 511 a count ahead of the
   // window, so the synchroniser needs no third flop. Only the first high
   // sample after a low one at the window start is a trip, since the search
-  // stops once found is set.
-  always_ff @(posedge event_clk or negedge reset_n) begin
+  // stops once found is set. The count reaches trip_count only while a
+  // capture is due, to keep its toggling off the flops' inputs.
+  hold_low capture_hold [7:0] (
+    .data   (count_next[7:0]),
+    .enable (capture),
+    .gated  (capture_count)
+  );
+
+  always_ff @(posedge capture_clk or negedge reset_n) begin
     if (!reset_n) begin
       found        <= 1'b0;
       below_window <= 1'b0;
       trip_count   <= 8'd0;
-    end else if (before_window) begin
-      below_window <= compare_sync;
-    end else if (window_start) begin
-      found        <= compare_sync;
-      below_window <= below_window && compare_sync;
-      trip_count   <= count_next[7:0];
-    end else if (trip) begin
-      found        <= 1'b1;
-      trip_count   <= count_next[7:0];
+    end else begin
+      trip_count <= capture_count;
+      if (before_window) begin
+        below_window <= compare_sync;
+      end else begin
+        found        <= window_start ? compare_sync : 1'b1;
+        below_window <= below_window && compare_sync && window_start;
+      end
     end
   end
 
   // a code is stored only from the first whole ramp after the discarded ones
-  always_ff @(posedge event_clk or negedge reset_n) begin
+  always_ff @(posedge discard_clk or negedge reset_n) begin
     if (!reset_n)
       ramps_seen <= '0;
-    else if (window_start && !armed)
+    else
       ramps_seen <= ramps_seen + 1'b1;
   end
 
   assign armed = ramps_seen > SEEN_BITS'(DISCARDED);
 
-  assign load = armed && count_next == LOAD_COUNT + 9'd1;
+  assign load = armed && decode_count == LOAD_COUNT + 9'd1;
 
   // result register
-  always_ff @(posedge event_clk or negedge reset_n) begin
+  always_ff @(posedge load_clk or negedge reset_n) begin
     if (!reset_n) begin
       code       <= 8'd0;
       valid      <= 1'b0;
       underrange <= 1'b0;
       overrange  <= 1'b0;
-    end else if (load) begin
+    end else begin
       code       <= found ? trip_count - 8'(WINDOW_FIRST + 9'd1) : 8'd255;
       valid      <= 1'b1;
       underrange <= below_window;
@@ -272,6 +346,26 @@ module clock_gate (
       enable_latched = enable;
 
   assign gated_clk = clk && enable_latched;
+`endif
+
+endmodule
+
+// an AND gate that synthesis keeps, so that a fast input stops at it while
+// the enable is low
+module hold_low (
+  input  logic data,
+  input  logic enable,
+  output logic gated
+);
+
+`ifdef SYNTHESIS
+  sg13g2_and2_1 cell (
+    .A (data),
+    .B (enable),
+    .X (gated)
+  );
+`else
+  assign gated = data && enable;
 `endif
 
 endmodule
