@@ -28,6 +28,20 @@ make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
 make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
 """
 
+# before CTS: the flow's repair_clock_inverters clones every inverter on a
+# clock net, and OpenROAD then crashes on the generated clocks that the SDC
+# puts on the ripple stages' inverters, so those are kept. Trees are built on
+# the gated clocks behind the event gate alone, found from the gates' outputs
+# since synthesis names each net after any one of its pins.
+CTS_SETUP = """\
+set_dont_touch [get_cells stage_*_invert]
+set nets {}
+foreach gate {event_gate capture_gate discard_gate load_gate} {
+  lappend nets [get_full_name [get_nets -of_objects [get_pins ${gate}_cell/GCLK]]]
+}
+set ::env(CTS_ARGS) "$::env(CTS_ARGS) -clk_nets {$nets}"
+"""
+
 FASTROUTE = """\
 set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
@@ -79,15 +93,16 @@ module activity;
       count = (count + 1) % 512;
     track_last = track;
 
-    // the comparator trips on the ramp and falls back as it resets
+    // the comparator trips on the ramp
     if (count == trips[conversion % 4])
       #40 cmp = 1'b1;
-    if (count == 256) begin
-      #40 cmp = 1'b0;
-      if (ramps > DISCARDED)
-        conversion = conversion + 1;
-    end
+    if (count == 256 && ramps > DISCARDED)
+      conversion = conversion + 1;
   end
+
+  // and its output is clamped low while its bias line is off
+  always @(negedge cmp_on)
+    #5 cmp = 1'b0;
 
   always @(negedge done)
     if (count >= 0)
@@ -163,6 +178,7 @@ def main():
     WORK.mkdir(parents=True)
     (WORK / "tracks.tcl").write_text(TRACKS)
     (WORK / "fastroute.tcl").write_text(FASTROUTE)
+    (WORK / "cts_setup.tcl").write_text(CTS_SETUP)
     run(["make", "-f", flow_home / "Makefile", f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
          f"WORK_HOME={WORK}", "NUM_CORES=2"], BUILD / "flow.log", WORK)
     for result in ("6_final.odb", "6_final.gds", "6_final.v", "6_final.spef"):

@@ -41,37 +41,45 @@ module conversion_control (
 
   logic       reset_hold;
   logic       reset_n;
-  logic [8:0] count;
+  logic       clk_n;
   logic [8:0] count_next;
+  logic [8:0] count_next_n;
+  logic       near_block;
+  logic [1:0] block_bits;
+  logic       near_edge;
+  logic [1:0] edge_bits;
+  logic [8:0] decode_count;
   logic       src_next;
   logic       reset_next;
   logic       sink_next;
   logic       track_next;
   logic       cmp_on_next;
   logic       phase_change;
-  logic       phase_clk;
   logic       sync_enable;
   logic       sync_clk;
-  logic       flag_enable;
-  logic       flag_clk;
+  logic       event_enable;
+  logic       event_clk;
+  logic       capture;
+  logic       capture_clk;
+  logic       discard_step;
+  logic       discard_clk;
+  logic       load_clk;
   logic       compare_meta;
   logic       compare_sync;
-  logic       compare_last;
-  logic       compare_rise;
+  logic       before_window;
   logic       window_start;
   logic       in_window;
+  logic       trip;
   logic       armed;
   logic [SEEN_BITS - 1:0] ramps_seen;
   logic       found;
   logic       below_window;
-  logic [7:0] trip_code;
-  logic       capture;
-  logic       capture_clk;
+  logic [7:0] capture_count;
+  logic [7:0] trip_count;
   logic       load;
-  logic       load_clk;
 
-  // reset synchroniser
-  always_ff @(posedge clk or posedge rst) begin
+  // reset synchroniser, clocked through the event gate until it releases
+  always_ff @(posedge event_clk or posedge rst) begin
     if (rst) begin
       reset_hold <= 1'b0;
       reset_n    <= 1'b0;
@@ -81,32 +89,119 @@ module conversion_control (
     end
   end
 
-  // counter
-  assign count_next = count + 9'd1;
+  // ripple counter
+  // only the first stage sees the clock, on its falling edge, and each later
+  // stage toggles as the one before it falls. The count thus runs half a count
+  // ahead and has settled long before the rising edge, and at that edge it
+  // holds the count the edge starts. The last stage holds its bit inverted,
+  // so the count resets to 256.
+  assign clk_n = !clk;
 
-  always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n)
-      count <= RESET_FIRST;
-    else
-      count <= count_next;
-  end
+  ripple_stage stage_0 (.clock(clk_n),           .reset_n, .count(count_next[0]),   .count_n(count_next_n[0]));
+  ripple_stage stage_1 (.clock(count_next_n[0]), .reset_n, .count(count_next[1]),   .count_n(count_next_n[1]));
+  ripple_stage stage_2 (.clock(count_next_n[1]), .reset_n, .count(count_next[2]),   .count_n(count_next_n[2]));
+  ripple_stage stage_3 (.clock(count_next_n[2]), .reset_n, .count(count_next[3]),   .count_n(count_next_n[3]));
+  ripple_stage stage_4 (.clock(count_next_n[3]), .reset_n, .count(count_next[4]),   .count_n(count_next_n[4]));
+  ripple_stage stage_5 (.clock(count_next_n[4]), .reset_n, .count(count_next[5]),   .count_n(count_next_n[5]));
+  ripple_stage stage_6 (.clock(count_next_n[5]), .reset_n, .count(count_next[6]),   .count_n(count_next_n[6]));
+  ripple_stage stage_7 (.clock(count_next_n[6]), .reset_n, .count(count_next[7]),   .count_n(count_next_n[7]));
+  ripple_stage stage_8 (.clock(count_next_n[7]), .reset_n, .count(count_next_n[8]), .count_n(count_next[8]));
 
-  // phase decode, clocked only when a line changes
-  assign src_next     = count_next < RESET_FIRST || count_next >= PREROLL_FIRST;
-  assign reset_next   = count_next >= RESET_FIRST && count_next < PREDISCHARGE_FIRST;
-  assign sink_next    = count_next >= PREDISCHARGE_FIRST && count_next < PREROLL_FIRST;
-  assign track_next   = count_next >= RESET_FIRST && count_next < HOLD_FIRST;
-  assign cmp_on_next  = count_next >= CMP_ON_FIRST || (cmp_on && count_next <= WINDOW_LAST && !(in_window && found));
+  // the count's four fast bits reach the decode only near a count where one
+  // of its outputs changes, and read as zero elsewhere, which keeps their
+  // toggling off most of the logic. Bits 3 and 2 pass in the 16-count blocks
+  // that hold such a count, and bits 1 and 0 in the 4-count blocks.
+  function automatic logic near(input logic [8:0] value, input logic [8:0] mask);
+    near = ((value ^ RESET_FIRST) & mask) == 9'd0
+           || ((value ^ PREDISCHARGE_FIRST) & mask) == 9'd0
+           || ((value ^ PREROLL_FIRST) & mask) == 9'd0
+           || ((value ^ CMP_ON_FIRST) & mask) == 9'd0
+           || ((value ^ WINDOW_FIRST) & mask) == 9'd0
+           || ((value ^ (WINDOW_FIRST + 9'd2)) & mask) == 9'd0
+           || ((value ^ (WINDOW_LAST + 9'd1)) & mask) == 9'd0
+           || ((value ^ (WINDOW_LAST + 9'd2)) & mask) == 9'd0
+           || ((value ^ (LOAD_COUNT + 9'd2)) & mask) == 9'd0
+           || ((value ^ (SYNC_FIRST + 9'd1)) & mask) == 9'd0;
+  endfunction
+
+  assign near_block = near(count_next, 9'b111110000);
+
+  hold_low block_hold [1:0] (
+    .data   (count_next[3:2]),
+    .enable (near_block),
+    .gated  (block_bits)
+  );
+
+  assign near_edge = near({count_next[8:4], block_bits, 2'b00}, 9'b111111100);
+
+  hold_low edge_hold [1:0] (
+    .data   (count_next[1:0]),
+    .enable (near_edge),
+    .gated  (edge_bits)
+  );
+
+  assign decode_count = {count_next[8:4], block_bits, edge_bits};
+
+  // phase decode
+  assign src_next     = decode_count < RESET_FIRST || decode_count >= PREROLL_FIRST;
+  assign reset_next   = decode_count >= RESET_FIRST && decode_count < PREDISCHARGE_FIRST;
+  assign sink_next    = decode_count >= PREDISCHARGE_FIRST && decode_count < PREROLL_FIRST;
+  assign track_next   = decode_count >= RESET_FIRST && decode_count < HOLD_FIRST;
+  assign cmp_on_next  = decode_count >= CMP_ON_FIRST
+                        || (cmp_on && decode_count <= WINDOW_LAST && !(in_window && found));
   assign phase_change = {src_next, reset_next, sink_next, track_next, cmp_on_next}
                         != {src_on, reset, sink_on, track, cmp_on};
 
-  clock_gate phase_gate (
+  // window decode, on the count that the coming edge starts, so a test for
+  // the count k that the edge ends reads k + 1
+  assign before_window = decode_count == WINDOW_FIRST;
+  assign window_start  = decode_count == WINDOW_FIRST + 9'd1;
+  assign in_window     = decode_count > WINDOW_FIRST + 9'd1 && decode_count <= WINDOW_LAST + 9'd1;
+  assign trip          = in_window && !found && compare_sync;
+
+  // clock gates
+  // the synchroniser is clocked from count 509 until the trip is found or the
+  // window ends, so that it holds fresh samples from count 0 on. The event
+  // gate passes that clock only at the counts where a rare register changes,
+  // and the gates behind it pass each group of those its own edges.
+  assign capture      = before_window || window_start || trip;
+  assign discard_step = window_start && !armed;
+  assign event_enable = !reset_n || phase_change || capture || load || done;
+  assign sync_enable  = decode_count > SYNC_FIRST || decode_count <= WINDOW_FIRST + 9'd1
+                        || (decode_count <= WINDOW_LAST + 9'd1 && !found);
+
+  clock_gate sync_gate (
     .clk       (clk),
-    .enable    (phase_change),
-    .gated_clk (phase_clk)
+    .enable    (sync_enable || event_enable),
+    .gated_clk (sync_clk)
   );
 
-  always_ff @(posedge phase_clk or negedge reset_n) begin
+  clock_gate event_gate (
+    .clk       (sync_clk),
+    .enable    (event_enable),
+    .gated_clk (event_clk)
+  );
+
+  clock_gate capture_gate (
+    .clk       (event_clk),
+    .enable    (capture),
+    .gated_clk (capture_clk)
+  );
+
+  clock_gate discard_gate (
+    .clk       (event_clk),
+    .enable    (discard_step),
+    .gated_clk (discard_clk)
+  );
+
+  clock_gate load_gate (
+    .clk       (event_clk),
+    .enable    (load),
+    .gated_clk (load_clk)
+  );
+
+  // phase lines
+  always_ff @(posedge event_clk or negedge reset_n) begin
     if (!reset_n) begin
       src_on  <= 1'b0;
       reset   <= 1'b1;
@@ -122,80 +217,58 @@ module conversion_control (
     end
   end
 
-  // comparator synchroniser, clocked from count 509 to the window's end
-  // so that it holds fresh samples from count 0 on
-  assign sync_enable = count >= SYNC_FIRST || count <= WINDOW_LAST;
-
-  clock_gate sync_gate (
-    .clk       (clk),
-    .enable    (sync_enable),
-    .gated_clk (sync_clk)
-  );
-
+  // comparator synchroniser
   always_ff @(posedge sync_clk or negedge reset_n) begin
     if (!reset_n) begin
       compare_meta <= 1'b0;
       compare_sync <= 1'b0;
-      compare_last <= 1'b0;
     end else begin
       compare_meta <= cmp;
       compare_sync <= compare_meta;
-      compare_last <= compare_sync;
     end
   end
 
-  assign compare_rise = compare_sync && !compare_last;
-
   // trip capture
-  assign window_start = count == WINDOW_FIRST;
-  assign in_window    = count > WINDOW_FIRST && count <= WINDOW_LAST;
-  assign capture      = window_start || (in_window && !found && compare_rise);
-
-  clock_gate capture_gate (
-    .clk       (clk),
-    .enable    (capture),
-    .gated_clk (capture_clk)
+  // below_window takes the comparator of count 511 a count ahead of the
+  // window, so the synchroniser needs no third flop. Only the first high
+  // sample after a low one at the window start is a trip, since the search
+  // stops once found is set. The count reaches trip_count only while a
+  // capture is due, to keep its toggling off the flops' inputs.
+  hold_low capture_hold [7:0] (
+    .data   (count_next[7:0]),
+    .enable (capture),
+    .gated  (capture_count)
   );
 
   always_ff @(posedge capture_clk or negedge reset_n) begin
     if (!reset_n) begin
       found        <= 1'b0;
       below_window <= 1'b0;
-      trip_code    <= 8'd0;
+      trip_count   <= 8'd0;
     end else begin
-      found        <= window_start ? compare_sync : 1'b1;
-      below_window <= window_start && compare_sync && compare_last;
-      trip_code    <= window_start ? 8'd0 : 8'(count - WINDOW_FIRST);
+      trip_count <= capture_count;
+      if (before_window) begin
+        below_window <= compare_sync;
+      end else begin
+        found        <= window_start ? compare_sync : 1'b1;
+        below_window <= below_window && compare_sync && window_start;
+      end
     end
   end
 
   // a code is stored only from the first whole ramp after the discarded ones
-  assign flag_enable = load || done || (window_start && !armed);
-
-  clock_gate flag_gate (
-    .clk       (clk),
-    .enable    (flag_enable),
-    .gated_clk (flag_clk)
-  );
-
-  always_ff @(posedge flag_clk or negedge reset_n) begin
+  always_ff @(posedge discard_clk or negedge reset_n) begin
     if (!reset_n)
       ramps_seen <= '0;
-    else if (window_start && !armed)
+    else
       ramps_seen <= ramps_seen + 1'b1;
   end
 
   assign armed = ramps_seen > SEEN_BITS'(DISCARDED);
 
-  assign load = armed && count == LOAD_COUNT;
+  assign load = armed && decode_count == LOAD_COUNT + 9'd1;
 
-  // result register, clocked only at the load
-  clock_gate load_gate (
-    .clk       (clk),
-    .enable    (load),
-    .gated_clk (load_clk)
-  );
-
+  // result register
   always_ff @(posedge load_clk or negedge reset_n) begin
     if (!reset_n) begin
       code       <= 8'd0;
@@ -203,7 +276,7 @@ module conversion_control (
       underrange <= 1'b0;
       overrange  <= 1'b0;
     end else begin
-      code       <= found ? trip_code : 8'd255;
+      code       <= found ? trip_count - 8'(WINDOW_FIRST + 9'd1) : 8'd255;
       valid      <= 1'b1;
       underrange <= below_window;
       overrange  <= !found;
@@ -211,12 +284,43 @@ module conversion_control (
   end
 
   // one-count strobe with each new code
-  always_ff @(posedge flag_clk or negedge reset_n) begin
+  always_ff @(posedge event_clk or negedge reset_n) begin
     if (!reset_n)
       done <= 1'b0;
     else
       done <= load;
   end
+
+endmodule
+
+module ripple_stage (
+  input  logic clock,
+  input  logic reset_n,
+  output logic count,
+  output logic count_n
+);
+
+`ifdef SYNTHESIS
+  sg13g2_dfrbpq_1 cell (
+    .CLK     (clock),
+    .D       (count_n),
+    .RESET_B (reset_n),
+    .Q       (count)
+  );
+
+  sg13g2_inv_1 invert (
+    .A (count),
+    .Y (count_n)
+  );
+`else
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n)
+      count <= 1'b0;
+    else
+      count <= count_n;
+
+  assign count_n = !count;
+`endif
 
 endmodule
 
@@ -242,6 +346,26 @@ module clock_gate (
       enable_latched = enable;
 
   assign gated_clk = clk && enable_latched;
+`endif
+
+endmodule
+
+// an AND gate that synthesis keeps, so that a fast input stops at it while
+// the enable is low
+module hold_low (
+  input  logic data,
+  input  logic enable,
+  output logic gated
+);
+
+`ifdef SYNTHESIS
+  sg13g2_and2_1 cell (
+    .A (data),
+    .B (enable),
+    .X (gated)
+  );
+`else
+  assign gated = data && enable;
 `endif
 
 endmodule
