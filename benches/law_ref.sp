@@ -43,12 +43,27 @@ vsense_dead ib_dead 0 0.7
 .ic v(xref_dead.xcore.gate_p)={vdd} v(xref_dead.xcore.pa_m)={vdd} v(xref_dead.xcore.pb_m)={vdd} v(xref_dead.degen)={vdd} v(xref_dead.plate)={vdd}
 + v(xref_dead.xcore.gate_n)=0 v(xref_dead.xcore.kick)=0 v(ib_dead)=0.7
 
+* kick device's leakage
+* a copy of xkick, sized as in law_ref, with its terminals driven to copy a's
+* gate_p, kick and gate_n, so its drain current is the running cell's leakage
+* from gate_p. a probe inside the cell would need a source in its netlist
+ekick_drain kick_drain 0 xref.xcore.gate_p 0 1
+ekick_gate kick_gate 0 xref.xcore.kick 0 1
+ekick_source kick_source 0 xref.xcore.gate_n 0 1
+vkick_sense kick_drain kick_drain_in 0
+xkick_copy kick_drain_in kick_gate kick_source 0 sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
+
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
-save i(vsense) i(vsense_dead) i(vdd_ref) v(vlin)
+save i(vsense) i(vsense_dead) i(vdd_ref) v(vlin) i(vkick_sense)
 tran 20n 125.5u uic
+
+* leakage over the ramp's 256 counts
+let kick_drain_pa = i(vkick_sense) * 1e12
+meas tran kick_leak_pa avg kick_drain_pa from=62.5u to=125u
+
 let i_out = i(vsense)
 let i_dead = -i(vsense_dead)
 let i_supply = -i(vdd_ref)

@@ -339,9 +339,22 @@ Start-up of the law reference that let go too early or too late
    Sixteen units release at a good share of the current at every corner.
 
 Leaking start-up kick
-   A thin-oxide kick device leaked 0.5 nA from the pair's gate at 70 C, a
-   current error that grew with temperature (``law_ref`` bench, 70 C). The
-   kick device is thick-oxide.
+   A thin-oxide kick device with its source on VSS leaked 0.5 nA from the
+   pair's gate at 70 C, a current error that grew with temperature
+   (``law_ref`` bench, 70 C). A thick-oxide device stopped the leak, but it
+   brought its own layer and spacings into the drawn core. The kick device
+   is thin-oxide again, at the least size, with its source on gate_n in place
+   of VSS. A running cell holds gate_n above kick (0.17 V against 0.03 V at
+   ff_hot), so the device's gate sits below its source. The ``law_ref`` bench
+   drives a copy of the device to the running cell's gate_p, kick and gate_n
+   and prints its drain current over the ramp (kick_leak_pa), 4.32 pA at
+   ff_hot and 0.14 pA at tt, 70 C. Other copies on the same nodes, in a
+   scratch deck from that bench averaged from 20 to 40 us, gave these
+   currents at ff_hot and at tt, 70 C: 519 pA and 45 pA with the source on
+   VSS, 71 pA and 6.4 pA for a stack of four on VSS, 32 pA and 0.72 pA for a
+   1 um channel on gate_n, and 4.8 pA and 0.52 pA for the thick-oxide device.
+   Pulling gate_p into gate_n also lifts the mirror, so the kick still starts
+   the cell (law_ref_startup 13.1 us at ss_cold).
 
 Pair drop with a slope factor
    With the 1:8 pair's wide device in a well on its own source (degen), the
@@ -464,3 +477,35 @@ Sink fault read as a broken bench
    ramp (the last code for one never reached, code 0 for one passed at count
    0), so the script prints every figure; under the fault step_ratio reads 1
    at tt and is missed (``ramp`` bench at tt on a patched copy).
+
+Clock edges stepped over in the whole-converter decks
+   Held inputs near 0.44 V, which trip the comparator about count 204 (a
+   scratch deck from the convert deck generator, ten levels 0.35 mV apart,
+   tt), stopped on a time step too small at 1397.2 us, a clock edge at count
+   305 of the eleventh conversion, and ngspice named no node. A copy that
+   saved every node stopped at the same instant. Its last accepted point came
+   27 ns after the one before and lay partway up the clock edge (clk_in at
+   0.61 V, law_ref's phases already switching). In a record of the time points
+   from 100 to 200 us, all 819 clock edges had been crossed in one step of the
+   30.5 ns maximum. The decks' smooth clock (a tanh of a sine) has no
+   breakpoints, and at chgtol 5e-14 no node of the clock path or of law_ref's
+   phase gates moves enough charge to limit the step, so a step could end
+   anywhere on an edge. The earlier stops at clock edges, each cleared by a
+   tolerance, fit the same cause, since every tolerance moves where the steps
+   land. The convert decks now take the clock from a pulse source with the
+   same 1.4 ns edges, whose corners are breakpoints. Every edge then gets
+   steps of 0.7 ns, the scratch deck ran through with 36 time points a period
+   against 9, and it took 6.8 minutes against 5.5. Wire capacitance on clk and
+   clk_b (10 and 2 fF) also let it run through, but the edges were still
+   stepped over, so that change was not kept.
+
+Ramp that moved between conversions at ss_cold
+   With the smooth clock, the ramp at ss_cold moved from one conversion to the
+   next by up to a third of a count at 0.40 V in and by 1 mV at count 255,
+   both with 1.4 ns and with 10 ns edges (``first_code`` and
+   ``first_code_slow`` benches, ss_cold). The last two codes differed (128 and
+   129), so no settled code was defined. At tt it moved by less than 0.1
+   count. With each edge inside one step, the charge that law_ref's switched
+   capacitor delivers is set by where that step ends. With the pulse clock the
+   last three conversions at ss_cold crossed at 127.64, 127.63 and 127.63
+   counts, and every valid code was 128 (``first_code`` bench, ss_cold).

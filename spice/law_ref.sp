@@ -79,13 +79,15 @@ cw_ib_int ib_int VSS 3f
 
 * start-up
 * a dead cell leaves gate_n at VSS, so the weak pull-up lifts kick and the
-* kick device drags gate_p down. the sense device is sixteen units, so it
-* takes kick low only once the cell runs at a good share of its current. at
-* 160 units it let go at 1.4 nA, from which the cell crept up for 35 us at
-* ss_cold; at four the pull-up outran it at ff_hot and the cell was kicked
-* again every 32 us. the kick device is thick-oxide because a thin-oxide one
-* leaked 0.5 nA from gate_p at 70 C
-xkick gate_p kick VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* kick device drags gate_p down into gate_n. the sense device is sixteen
+* units, so it takes kick low only once the cell runs at a good share of its
+* current. at 160 units it let go at 1.4 nA, from which the cell crept up for
+* 35 us at ss_cold; at four the pull-up outran it at ff_hot and the cell was
+* kicked again every 32 us
+* the kick device's source is on gate_n, not VSS, so a running cell holds
+* its gate about 0.15 V below its source and it leaks about 4 pA from gate_p
+* at ff_hot. on VSS a thin-oxide device leaked 0.5 nA there
+xkick gate_p kick gate_n VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.96u pd=0.96u
 xsense kick gate_n VSS VSS sg13_lv_nmos w=1u l=5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xpull kick gate_n VDD VDD sg13_lv_pmos w=0.15u l=100u as=0.05p ad=0.05p ps=0.96u pd=0.96u
 cw_kick kick VSS 1f
