@@ -99,6 +99,27 @@ every row at every corner.
 | DRC, LVS, extraction of the sinh cell | no violation, match | met | `signoff/sinh_cell.toml` | met |
 | latchup_ties, latchup_tie_distance, wide_metal_spacing, port_labels (project's own) | 0; at most 20 um; 0; 0 | 0; 3.7 um; 0; 0 | rules bench on the drawn cell | met |
 
+Since that run law_ref's start-up kick has become a thin-oxide device with
+its source on gate_n, and two whole-converter benches have been added:
+convert_random (ten held levels drawn from seed 124, 0.28 to 0.52 V, stepped
+both ways) and first_code_slow (the first codes after reset with 10 ns clock
+edges). These benches were run one at a time at each corner with
+`signoff sim` on one core, on commit 5d21084. Every law_ref row was met
+again (law_ref_startup 13.1 us at ss_cold, law_ref_ptat 1.004 and 1.009 at
+tt), and under the planted start-up fault law_ref_startup read 120.5 us at
+ss_cold, the whole run, and was missed.
+
+| row | limit | result | bench, worst corner | status |
+|---|---|---|---|---|
+| law_ref_kick_leak (project's own: the kick device's leakage from gate_p at 70 C) | at most 10 pA | 0.14 pA; 4.32 pA | law_ref, tt at 70 C; ff_hot | met |
+| convert_random, convert_random_flags, convert_random_done (project's own) | at most 8 codes; 0; 0 | 1; 0; 0 | convert_random, every corner | met |
+| first_code_slow_edges, first_code_slow_discard (project's own) | at most 1 code; 0 | 0; 0 | first_code_slow, every corner | met |
+
+The longest runs took 13 min 18 s for convert_random (ss_cold, time-out
+40 min) and 7 min 40 s for first_code_slow (ff_hot, time-out 20 min). The
+law_ref bench took 4 min 5 s for its three runs at tt (27, 0 and 70 C),
+against a time-out of 15 min a run.
+
 The law is held flat: the integrator's current comes from law_ref, whose
 switched MIM sets it proportional to absolute temperature and to the MIM's
 corner, so the sinh argument at the ramp's ends stays near 2.9 and the law's
