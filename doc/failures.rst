@@ -464,3 +464,23 @@ Sink fault read as a broken bench
    ramp (the last code for one never reached, code 0 for one passed at count
    0), so the script prints every figure; under the fault step_ratio reads 1
    at tt and is missed (``ramp`` bench at tt on a patched copy).
+
+Time step too small after the comparator's bias switch
+   With the comparator's bias switched by cmp_on through a 1/0.13 PMOS in
+   series with its mirror's diode, the ramp bench at tt and 70 C stopped on
+   a time step too small at 58.59 us, node iref, at a clock edge some 4 us
+   after the first turn-on (``ramp`` bench at tt, temp 70). Nothing switched
+   at that instant. A 2 pF reference pin and a swapped source and drain on
+   the switch were tried on the first 58.7 us of the same deck: the pin
+   capacitor let it through, the swap did not. The switch at 1/0.5 let the
+   whole deck run through with the pin left at 1 pF, and it is kept.
+
+Comparator's reference sink kicked the bias line at turn-on
+   With the comparator off, its reference sink was cut from the mirror and
+   its drain fell to VSS, so at each turn-on the sink's long self-cascoded
+   devices drew charge from the bias block's shared IREF gate line. Against
+   a sink steered into a spare PMOS diode while off, vmid sat 2.0 mV higher,
+   the law's centre 2.3 counts later and the mean reach 143.3 mV against
+   137.7 mV, 4% wider (``ramp`` bench at tt, both with V_MID's replica at
+   27 units and the pairs at 9). The sink is now steered into a diode of its
+   own while the comparator is off, so it draws its 100 nA all frame.

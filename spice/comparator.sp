@@ -1,12 +1,16 @@
 .subckt comparator VDD VSS ib_cmp vinp vinn cmp cmp_on
 
 * bias switch
-* off, the mirror's gate line is pulled to VDD and the reference sink is cut
-* from it, so no branch draws current and the sink's drain falls to VSS
+* off, the mirror's gate line is parked at VDD and the reference sink is
+* steered into a diode of its own, so the sink's drain stays put. A sink
+* left to fall to VSS kicked the bias block's shared gate line at each
+* turn-on, which moved vmid by 2 mV and the reach by 4% at tt
 xoffp off cmp_on VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xoffn off cmp_on VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.044p ad=0.044p ps=0.88u pd=0.88u
 xpass mirror off ib_cmp VDD sg13_lv_pmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xpark mirror cmp_on VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xsteer spare cmp_on ib_cmp VDD sg13_lv_pmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xspare spare spare VDD VDD sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * pmos mirror, 100 nA a unit
 xref mirror mirror VDD VDD sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -83,6 +87,7 @@ xclamp2 out2 cmp_on VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.044p ad=0.044p ps=
 xclamp3 cmp off VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.044p ad=0.044p ps=0.88u pd=0.88u
 
 cw_mirror mirror VSS 5f
+cw_spare spare VSS 2f
 cw_off off VSS 3f
 cw_cs cs VSS 5f
 cw_pdp pdp VSS 2f
