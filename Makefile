@@ -74,6 +74,13 @@ crossings: cosim layout
 		--corner $(CROSSINGS) --out $(BUILD_DIR)/crossings/centre || status=1; \
 	exit $$status
 
+# each block's supply power over whole conversions at typical, at 0.55 V and
+# 0.40 V in; outside CI
+.PHONY: power-blocks
+power-blocks: cosim layout
+	cd benches && $(PYTHON) make_power_deck.py
+	signoff sim benches/power_blocks.toml power_blocks --corner tt --out $(BUILD_DIR)/power_blocks
+
 # datasheet plots and results table, from the last sign-off run of both
 # configurations
 .PHONY: datasheet

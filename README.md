@@ -189,6 +189,7 @@ From a clone:
 | `make layout-png` | draws `doc/sinh_cell_layout.png` from that GDS |
 | `make test` | the test command: runs the measurement and layout-rule tests (pytest), then `signoff run` on `signoff/sinh_cell.toml` and on `signoff/damask_ramp.toml`, the whole sign-off |
 | `make crossings` | outside CI: each block's shortest bench and the centre bench's reach over 30 samples at the two crossing corners |
+| `make power-blocks` | outside CI: the whole converter at typical with each block on a supply of its own, at 0.55 and 0.40 V in, from `benches/power_blocks.sp` (written by `benches/make_power_deck.py`) |
 | `make datasheet` | after `make test`, draws the datasheet's plots and writes its results table (`doc/datasheet_*.png`, `doc/datasheet_results.rst`) from the sign-off runs in `build/signoff/`, with `doc/datasheet.py` |
 
 The project needs `signoff`, the sign-off command installed on the design
