@@ -23,7 +23,7 @@ exponential mirror pairs whose currents subtract at one node:
 
    i = 2·I_B·sinh((v_lin − V_MID)/(n·U_T))
 
-An rppd load of 60 kOhm returned to VREF, filtered by 10 pF of cap_cmim, turns
+An rppd load of 67 kOhm returned to VREF, filtered by 10 pF of cap_cmim, turns
 that current into the comparison ramp. The input hold samples vin onto 34 pF
 of cap_cmim behind an NMOS switch with a half-size dummy, and a
 continuous-time comparator (a PMOS input pair with drain cascodes, a mirror

@@ -484,3 +484,29 @@ Comparator's reference sink kicked the bias line at turn-on
    137.7 mV, 4% wider (``ramp`` bench at tt, both with V_MID's replica at
    27 units and the pairs at 9). The sink is now steered into a diode of its
    own while the comparator is off, so it draws its 100 nA all frame.
+
+V_MID replica too weak to recover from the reset
+   With V_MID's replica cut from 45 units (500 nA) to 18 (200 nA), the
+   reset's charge was not gone when the reset opened: vlin started 8.6 mV
+   nearer vmid, the ramp bench at tt read a finest step of 0.352 mV and
+   step ratios of 7.20 and 10.41, missing both rows, and the same bench at
+   70 C stopped on a time step too small at 30.5 us, node iref (``ramp``
+   bench at tt). The series diode is a long device in strong inversion, so
+   its conductance, which sets the recovery, falls with the current at a
+   fixed vmid. At 27 units (300 nA), with the pairs at 9 units, vlin started
+   3.7 mV nearer vmid than at 45 units, the law's centre came four counts
+   early (count 122.1 against 126.2), the step ratios moved from 7.65 and
+   8.70 to 7.19 and 9.63, and the mean reach at 70 C read 143.4 mV against
+   at most 143.3 (``ramp`` bench at tt, with tt at 0 and 70 C). The
+   integrator's sink output device is now 4% wider than its diode, so the
+   predischarge runs about five counts deeper and the law is centred at
+   count 128.3 at tt and 127.6 at ff_hot, with the replica at 27 units.
+
+Step ratio past its margin with 100 nA pairs
+   With the pairs cut from 10 units (111 nA) to 9 (100 nA) and R_L raised
+   from 60 to 67 kOhm to hold the law's amplitude, the law's scale at ff_hot
+   fell from 42.41 to 41.80 counts and the upper step ratio rose from 10.34
+   to 10.70, above the 10.4 of its margin (``ramp`` bench, ff_hot). That end
+   had the larger ratio because the law was centred at count 125. With the
+   deeper predischarge of the note above, the ratios at ff_hot are 8.82 and
+   10.07 with the smaller pairs.

@@ -23,9 +23,12 @@ xpc_c sink_ref ib_int pc_m VDD sg13_lv_pmos w=16u l=2u ng=4 as=4.64p ad=4.64p ps
 
 * sink mirror
 * w = 4u keeps the fixed 4 nm width error at 0.1%, l = 100u puts gm/id near 18
+* the output device is 4% wider than the diode, so the predischarge goes
+* about five counts deeper and the ramp is centred near count 128 although
+* vmid is still a few millivolts high when the reset opens
 xnd_c sink_ref sink_ref nd_m VSS sg13_lv_nmos w=16u l=2u ng=4 as=4.64p ad=4.64p ps=33.2u pd=33.2u
 xnd_b nd_m sink_ref VSS VSS sg13_lv_nmos w=4u l=100u as=1.16p ad=1.16p ps=9.2u pd=9.2u
-xns_b ns_m sink_ref VSS VSS sg13_lv_nmos w=4u l=100u as=1.16p ad=1.16p ps=9.2u pd=9.2u
+xns_b ns_m sink_ref VSS VSS sg13_lv_nmos w=4.15u l=100u as=1.2p ad=1.2p ps=9.5u pd=9.5u
 xns_c snk sink_ref ns_m VSS sg13_lv_nmos w=16u l=2u ng=4 as=4.64p ad=4.64p ps=33.2u pd=33.2u
 cw_snk snk VSS 2f
 
