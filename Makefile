@@ -57,6 +57,12 @@ logic:
 flow:
 	$(PYTHON) flow/run.py
 
+# the routed logic at transistor level in short windows of each phase state,
+# from the flow bench's build; outside CI
+.PHONY: logic-power
+logic-power:
+	$(PYTHON) flow/spice_power.py
+
 test: cosim layout
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
