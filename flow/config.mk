@@ -15,6 +15,10 @@ export SYNTH_HIER_SEPARATOR = _
 # don't-use, so this list is the platform's without it
 override export DONT_USE_CELLS = sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2
 
+# area-led mapping: at 4 MHz every path has slack to spare, and the speed
+# script sized a buffer on the decode up to sg13g2_buf_16
+export ABC_AREA = 1
+
 export CORE_UTILIZATION = 50
 export PLACE_DENSITY    = 0.7
 
@@ -38,9 +42,8 @@ export CTS_BUF_DISTANCE = 100
 export CTS_BUF_LIST = sg13g2_buf_1
 
 # the flow's own arguments, to which cts_setup.tcl adds the nets: trees on
-# the event clock and the gated clocks behind it alone, since the free clock
-# and the synchroniser's clock drive two and three pins, and each ripple stage
-# clocks one stage
+# the capture and load clocks alone, since every other clock drives eight
+# pins or fewer (the free clock two, each ripple stage one)
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
   -sink_clustering_size 8 -buf_list sg13g2_buf_1
 

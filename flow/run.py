@@ -31,12 +31,13 @@ make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
 # before CTS: the flow's repair_clock_inverters clones every inverter on a
 # clock net, and OpenROAD then crashes on the generated clocks that the SDC
 # puts on the ripple stages' inverters, so those are kept. Trees are built on
-# the gated clocks behind the event gate alone, found from the gates' outputs
-# since synthesis names each net after any one of its pins.
+# the capture and load clocks alone, which drive more than the kit's fanout
+# limit of 8, found from the gates' outputs since synthesis names each net
+# after any one of its pins.
 CTS_SETUP = """\
 set_dont_touch [get_cells stage_*_invert]
 set nets {}
-foreach gate {event_gate capture_gate discard_gate load_gate} {
+foreach gate {capture_gate load_gate} {
   lappend nets [get_full_name [get_nets -of_objects [get_pins ${gate}_cell/GCLK]]]
 }
 set ::env(CTS_ARGS) "$::env(CTS_ARGS) -clk_nets {$nets}"

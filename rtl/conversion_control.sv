@@ -59,6 +59,8 @@ module conversion_control (
   logic       sync_clk;
   logic       event_enable;
   logic       event_clk;
+  logic       reset_clk;
+  logic       phase_clk;
   logic       capture;
   logic       capture_clk;
   logic       discard_step;
@@ -78,8 +80,8 @@ module conversion_control (
   logic [7:0] trip_count;
   logic       load;
 
-  // reset synchroniser, clocked through the event gate until it releases
-  always_ff @(posedge event_clk or posedge rst) begin
+  // reset synchroniser, clocked through its own gate until it releases
+  always_ff @(posedge reset_clk or posedge rst) begin
     if (rst) begin
       reset_hold <= 1'b0;
       reset_n    <= 1'b0;
@@ -163,7 +165,9 @@ module conversion_control (
   // the synchroniser is clocked from count 509 until the trip is found or the
   // window ends, so that it holds fresh samples from count 0 on. The event
   // gate passes that clock only at the counts where a rare register changes,
-  // and the gates behind it pass each group of those its own edges.
+  // and the gates behind it pass each group of those its own edges, so the
+  // phase lines see only their own changes and the reset synchroniser none
+  // once released.
   assign capture      = before_window || window_start || trip;
   assign discard_step = window_start && !armed;
   assign event_enable = !reset_n || phase_change || capture || load || done;
@@ -180,6 +184,18 @@ module conversion_control (
     .clk       (sync_clk),
     .enable    (event_enable),
     .gated_clk (event_clk)
+  );
+
+  clock_gate reset_gate (
+    .clk       (event_clk),
+    .enable    (!reset_n),
+    .gated_clk (reset_clk)
+  );
+
+  clock_gate phase_gate (
+    .clk       (event_clk),
+    .enable    (phase_change),
+    .gated_clk (phase_clk)
   );
 
   clock_gate capture_gate (
@@ -201,7 +217,7 @@ module conversion_control (
   );
 
   // phase lines
-  always_ff @(posedge event_clk or negedge reset_n) begin
+  always_ff @(posedge phase_clk or negedge reset_n) begin
     if (!reset_n) begin
       src_on  <= 1'b0;
       reset   <= 1'b1;
