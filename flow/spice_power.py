@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import os
 import re
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -21,16 +20,19 @@ VDD = 1.2
 PREROLL_FIRST = 502
 EDGE = 1.4e-9
 
-# solver options, each tried in turn on a window that stops on a time step
-# too small before it covers the counts it needs. Such a stop comes part-way
-# through a clock edge, at a time point that moves with the options. A steady
-# window is read over the whole counts run, four at least.
+# solver options, each tried in turn on a run that stops on a time step too
+# small before it covers a count. Such a stop comes part-way through a clock
+# edge, at a time point that moves with the options and the start.
 OPTIONS = (
     "method=gear reltol=1e-4",
     "method=gear reltol=1e-4 rshunt=1e12",
     "method=trap reltol=1e-3",
     "method=gear reltol=1e-3 chgtol=5e-14 rshunt=1e12",
 )
+# runs start this many counts ahead of their first count, 0.3 with the
+# clock low and the count settled, and further back where every set of
+# options stops within the first count
+LEADS = (0.3, 1.3, 2.3)
 STEADY = {"ramp_before_trip", "ramp_after_trip", "reset", "predischarge"}
 STEADY_COUNTS = 4
 
@@ -303,16 +305,17 @@ def trip_counts(changes, start, end):
     return trips
 
 
-def deck(name, first_edge, counts, cells, capacitances, state, changes, netlist_ports, library_cells,
-         library, models):
-    """A deck that starts 0.3 counts before the edge that starts the window,
+def deck(name, first_edge, counts, lead, cells, capacitances, state, changes, netlist_ports,
+         library_cells, library, models):
+    """A deck that starts lead counts (a whole number and 0.3) before the
+    edge that starts the window,
     with the clock low and the count settled, every node at the level that
     the activity run has there."""
-    start = first_edge - 0.3 * PERIOD
-    stop = 0.3 * PERIOD + counts * PERIOD
+    start = first_edge - lead * PERIOD
+    stop = (lead + counts) * PERIOD
     nets = {net for _, _, pins in cells for net in pins.values()}
     level = lambda high: VDD if high else 0
-    lines = [f"logic power, {name}: routed control logic over {counts} counts",
+    lines = [f"logic power, {name}: routed control logic over {counts} counts after {lead} counts",
              "* written by flow/spice_power.py",
              f".lib {models} mos_tt",
              f".include {library}",
@@ -329,7 +332,7 @@ def deck(name, first_edge, counts, cells, capacitances, state, changes, netlist_
     # inverters, and every output drives one. Each node outside the routed
     # logic has 2 fF, since a bare inverter node stopped the run on a time
     # step too small at the first clock edge.
-    delay = (0.3 * PERIOD - EDGE / 2) * 1e9
+    delay = ((lead % 1) * PERIOD - EDGE / 2) * 1e9
     lines.append(f"vclk clk_source 0 pulse(0 {VDD} {delay:.4f}n {EDGE * 1e9}n {EDGE * 1e9}n "
                  f"{(PERIOD / 2 - EDGE) * 1e9:.6f}n {PERIOD * 1e9:.6f}n)")
     for port, direction in sorted(netlist_ports.items()):
@@ -420,7 +423,9 @@ def average_power(text, first, counts):
             if line.strip() and not line.lstrip().startswith(("#", "t"))]
     if len(rows) < 2:
         return None, 0
-    whole = min(counts, int((rows[-1][0] - first) / PERIOD + 1e-9))
+    # the times carry nine digits, so a run that reached its stop may end
+    # a little short of it
+    whole = min(counts, int((rows[-1][0] - first) / PERIOD + 1e-4))
     if whole < 1:
         return None, 0
     end = first + whole * PERIOD
@@ -436,32 +441,67 @@ def average_power(text, first, counts):
     return -charge / (end - first) * VDD * 1e6, whole
 
 
-def simulate(name, text, needed):
-    """The window's average supply power in uW, the counts it covers and the
-    options it ran with. Each set of OPTIONS is tried in turn until a run
-    covers at least the counts needed."""
-    folder = OUT / name
+def simulate(folder, label, text):
+    """Average supply power in uW over the whole counts that a run of the
+    deck covers, those counts and the options it ran with. Each set of
+    OPTIONS is tried in turn until a run covers a count."""
     folder.mkdir(parents=True, exist_ok=True)
     osdi = sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
                                        + "".join(f"osdi '{path}'\n" for path in osdi))
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    counts = int(re.search(r"over (\d+) counts", text)[1])
+    counts, lead = re.search(r"over (\d+) counts after (\S+) counts", text).groups()
+    counts, lead = int(counts), float(lead)
     for attempt, options in enumerate(OPTIONS):
-        deck = folder / f"{name}_{attempt}.sp"
-        deck.write_text(text.replace(".option OPTIONS", f".option {options}"))
-        supply = folder / "supply.txt"
-        supply.unlink(missing_ok=True)
-        with open(folder / f"{name}_{attempt}.log", "w") as out:
-            subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
-                           stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
-        if not supply.is_file():
+        deck = folder / f"{label}_{attempt}.sp"
+        log = folder / f"{label}_{attempt}.log"
+        kept = folder / f"{label}_{attempt}_supply.txt"
+        text_run = text.replace(".option OPTIONS", f".option {options}")
+
+        # a run of the same deck that finished is read again, not repeated
+        if not (deck.is_file() and deck.read_text() == text_run and log.is_file()
+                and "No. of Data Rows" in log.read_text(errors="replace")):
+            deck.write_text(text_run)
+            kept.unlink(missing_ok=True)
+            supply = folder / "supply.txt"
+            supply.unlink(missing_ok=True)
+            with open(log, "w") as out:
+                subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
+            if supply.is_file():
+                supply.rename(kept)
+        if not kept.is_file():
             continue
-        figure, whole = average_power(supply.read_text(), 0.3 * PERIOD, counts)
-        supply.rename(folder / f"supply_{attempt}.txt")
-        if figure is not None and whole >= needed:
+        figure, whole = average_power(kept.read_text(), lead * PERIOD, counts)
+        if figure is not None:
             return figure, whole, options
-    raise SpiceError(f"no run of {name} covered {needed} counts, see {folder}")
+    raise SpiceError(f"no run of {folder / label} covered a count")
+
+
+def measure(name, first, counts, build):
+    """A window's average supply power in uW, the counts it covers and the
+    options each of its runs took. A run that stops on a time step too small
+    is followed by one that starts, from the activity run's levels, at the
+    next count it left; a steady window ends at the first stop once it has
+    STEADY_COUNTS counts."""
+    energy = 0.0
+    covered = 0
+    used = []
+    while covered < counts:
+        for lead in LEADS:
+            try:
+                figure, whole, options = simulate(OUT / name, f"{name}_{first + covered}_{lead}",
+                                                  build(name, first + covered, counts - covered, lead))
+                break
+            except SpiceError:
+                if lead == LEADS[-1]:
+                    raise
+        energy += figure * whole
+        covered += whole
+        used.append(options)
+        if name in STEADY and covered >= STEADY_COUNTS:
+            break
+    return energy / covered, covered, used
 
 
 def main():
@@ -493,17 +533,17 @@ def main():
     trip = trips[0]
     mean_trip = sum(trips) / len(trips)
     plan = windows(trip)
-    firsts = {name: count_edge(start, 0, first) for name, (first, _, _) in plan.items()}
-    states, _ = vcd_state(vcd, [firsts[name] - 0.3 * PERIOD for name in plan])
-    decks = {name: deck(name, firsts[name], counts, cells, capacitances, state, changes,
-                        netlist_ports, library_cells, library, models)
-             for (name, (_, counts, _)), state in zip(plan.items(), states)}
 
-    shutil.rmtree(OUT, ignore_errors=True)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = dict(zip(decks, pool.map(
-            lambda name: simulate(name, decks[name], STEADY_COUNTS if name in STEADY else plan[name][1]),
-            decks)))
+    def build(name, first, counts, lead):
+        edge = count_edge(start, 0, first)
+        state = vcd_state(vcd, [edge - lead * PERIOD])[0][0]
+        return deck(name, edge, counts, lead, cells, capacitances, state, changes, netlist_ports,
+                    library_cells, library, models)
+
+    jobs = int(sys.argv[sys.argv.index("-j") + 1]) if "-j" in sys.argv else 2
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = dict(zip(plan, pool.map(lambda name: measure(name, plan[name][0], plan[name][1], build),
+                                       plan)))
     figures = {name: figure for name, (figure, _, _) in runs.items()}
 
     share = {name: weight for name, (_, _, weight) in windows(round(mean_trip)).items()}
@@ -511,7 +551,7 @@ def main():
              f"{'state':<20}{'first':>7}{'counts':>8}{'weight':>8}{'uW':>10}  options"]
     for name, (first, _, _) in plan.items():
         figure, counts, options = runs[name]
-        lines.append(f"{name:<20}{first:>7}{counts:>8}{share[name]:>8}{figure:>10.4f}  {options}")
+        lines.append(f"{name:<20}{first:>7}{counts:>8}{share[name]:>8}{figure:>10.4f}  {', '.join(options)}")
     lines.append(f"power_uw = {weighted_power(figures, round(mean_trip)):.4f}")
     (OUT / "results.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))

@@ -187,3 +187,11 @@ def test_average_power_takes_whole_counts():
     assert counts == 2
     assert figure == pytest.approx(1e-7 * 10 * (0.3 + 1.0) * 1.2 * 1e6)
     assert spice_power.average_power("", first, 8) == (None, 0)
+
+
+def test_average_power_counts_a_run_that_reached_its_stop():
+    period = spice_power.PERIOD
+    first = 0.3 * period
+    stop = 1.3 * period
+    text = f"{0.0:.8e} -1e-6\n{stop:.8e} -1e-6\n"
+    assert spice_power.average_power(text, first, 1)[1] == 1
