@@ -464,3 +464,31 @@ Sink fault read as a broken bench
    ramp (the last code for one never reached, code 0 for one passed at count
    0), so the script prints every figure; under the fault step_ratio reads 1
    at tt and is missed (``ramp`` bench at tt on a patched copy).
+
+Logic windows stopped at a clock edge
+   The routed logic's transistor-level windows (``make logic-power``) first
+   started from the activity run's levels with ``uic``, and most stopped on a
+   time step too small part-way through a clock edge, 0.2 to 1.4 us in.
+   Neither trap nor gear, reltol 1e-4, rshunt, a finer time step, 3 ns clock
+   edges, 10 fF on the drive and load nodes nor ideal sources on the inputs
+   helped. Nodes between stacked devices, which no level sets, had drifted
+   past the rails. Held at the activity run's levels for an initial solution
+   instead, the windows ran further but still stopped now and then, at a time
+   point that moved with the start and with some options (KLU and cshunt did
+   not move it).
+   Each run is now read over the whole counts it covers, and a window that
+   stops goes on in a new run from the next count, started from the activity
+   run's levels there.
+
+Logic power above its target
+   The routed logic read 1.417 uW by OpenSTA (``flow`` bench, 187238a)
+   against the 1.2 uW budget of the architecture's second step (power in all
+   under 6 uW). Area-led mapping took it to 1.389 uW, and a
+   placement at 70% utilisation gained nothing more (1.388 uW, working copies
+   after 187238a), so that was taken back. The phase lines and the reset
+   synchroniser on gates of their own, with clock trees on the capture and
+   load clocks alone, brought it to 1.345 uW (``flow`` bench, 2c840c5). Of
+   that, OpenSTA gives the ripple counter 0.862 uW, the synchroniser with its
+   gate 0.235 uW and the first stage's clock inverter 0.032 uW, 1.129 uW
+   before any other cell, so the target is not met without fewer stages or
+   synchroniser flops.

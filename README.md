@@ -117,10 +117,31 @@ Power is not yet where the specification's stretch wants it. The analog
 draws 5.51 uW from the supply and 0.16 uW from the reference at tt (5.67
 uW), above the 5 uW that would leave the logic 1 uW of a 6 uW total: law_ref
 (0.21 uW) and an integrator current doubled against its noise added to it.
-The routed logic takes 5.93 uW by OpenSTA, which counts part of the kit's
-flop and clock-gate internal power twice (the design review, third round).
-Together they are 11.60 uW against the 6 uW stretch; the logic's own power and a
-comparator switched off outside its window are the work that follows.
+The routed logic takes 1.345 uW by OpenSTA (flow bench, commit 2c840c5),
+which counts part of the kit's flop and clock-gate internal power twice (the
+design review, third round). Of that figure the ripple counter takes 0.862
+uW, the comparator's synchroniser with its gate on the free clock 0.235 uW
+and the first stage's clock inverter 0.032 uW, so by OpenSTA the logic stays
+above the 1.2 uW budget of the architecture's second step. At transistor
+level the same build draws 0.768 uW (`make logic-power`, commit 5f4a1c4),
+from short windows of each phase state weighted by the counts each lasts at
+the activity run's mean trip (count 131):
+
+| state | counts simulated | counts weighted | power (uW) |
+|---|---|---|---|
+| pre-roll, counts 502 to 511 | 10 | 10 | 1.870 |
+| window opens, counts 0 to 7 | 8 | 8 | 2.343 |
+| ramp before the trip, synchroniser running | 8 | 119 | 0.953 |
+| trip, counts 132 to 139 | 8 | 8 | 1.629 |
+| ramp after the trip | 7 | 121 | 0.541 |
+| reset phase and code load, counts 256 to 263 | 8 | 8 | 2.024 |
+| reset phase | 7 | 102 | 0.608 |
+| predischarge starts, counts 366 to 373 | 8 | 8 | 1.200 |
+| predischarge | 4 | 120 | 0.572 |
+| cmp_on rises, counts 478 to 485 | 8 | 8 | 0.954 |
+
+With the analog's 5.67 uW that is 7.02 uW by OpenSTA's figure against the 6
+uW stretch.
 
 The sinh cell with its mirrors covers 118.0 by 31.55 um (3722.9 um²). Its
 exponential pairs are in common centroid with dummies, the PMOS output
