@@ -28,7 +28,9 @@ that current into the comparison ramp. The input hold samples vin onto 34 pF
 of cap_cmim behind an NMOS switch with a half-size dummy, and a
 continuous-time comparator (a PMOS input pair with drain cascodes, a mirror
 load, a common-source second stage and an inverter) compares the ramp with
-the held input. The conversion control, written in SystemVerilog, counts the
+the held input. The comparator is biased only while it is needed, from count
+480 until its trip is latched or the code window ends; while it is off its
+output is clamped low. The conversion control, written in SystemVerilog, counts the
 clock, drives the integrator's source, reset and sink and the hold's track
 line, and stores the count at which the comparator trips. The bias block
 mirrors the current into IREF to the sinh cell and the comparator, and sets
@@ -71,6 +73,13 @@ edge is taken in counts 2 to 257 and the code is that count less 2, the count
 in which the ramp crossed the held input. The code register and its flags
 load at the end of count 258, and done is high for the one count that
 follows.
+
+The logic's cmp_on line turns the comparator on at count 480, while the hold
+still tracks, so that its turn-on kick lands on the tracking input. It turns
+it off once the trip is latched, four counts after the count in which the
+ramp crossed the held input, or after count 257 when no trip came in the
+window. The comparator's power therefore depends on the
+input, and is largest for an input above the range.
 
 Pins
 ----
@@ -213,6 +222,8 @@ At every corner the converter runs with these conditions:
      - 100 nA into the pin
    * - clk_in
      - 4.096 MHz
+   * - clk_in edges, 10 to 90 %
+     - at most 10 ns (the benches use 1.4 ns, and first_code_slow 10 ns)
    * - conversion rate
      - 8 kS/s
    * - input range
@@ -236,10 +247,68 @@ In that run the SNDR rows hold at every corner: the least figure, at
 -30 dBFS, is 24.51 dB at tt and ss_cold and 25.05 dB at ff_hot, so the 23 dB
 stretch row is met with 1.5 dB to spare and the 20 dB row with 4.5 dB. Each
 figure is the least over both frequencies, sine centres within 0.3 mV of the
-reference and five noise seeds. Power is not at the stretch: the analog
-draws 5.67 uW at tt with what the reference delivers, and with the routed
-logic's 5.93 uW the converter takes 11.60 uW against the specification's
-6 uW stretch on total power, within the 12 uW goal on total power.
+reference and five noise seeds.
+
+Power
+-----
+
+The converter draws 4.38 uW of analog power at tt with an input above the
+range, which keeps the comparator on to the end of the code window, and
+3.96 uW at 0.40 V. The routed logic adds 1.345 uW by OpenSTA, 5.72 uW in
+all against the specification's 6 uW stretch on total power. The table
+gives each block's share at tt, each block's VDD pin on a sense source of
+its own, averaged over whole conversions (``make power-blocks`` on commit
+3992231). The load's row is the power that VREF delivers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - 0.55 V in (uW)
+     - 0.40 V in (uW)
+   * - bias, with IREF
+     - 0.862
+     - 0.862
+   * - law_ref
+     - 0.235
+     - 0.238
+   * - integrator
+     - 0.216
+     - 0.216
+   * - sinh cell
+     - 1.694
+     - 1.694
+   * - load (from VREF)
+     - 0.151
+     - 0.151
+   * - input hold
+     - 0.0005
+     - 0.0005
+   * - comparator
+     - 1.113
+     - 0.693
+   * - clock and phase buffers
+     - 0.112
+     - 0.108
+   * - analog in all
+     - 4.383
+     - 3.961
+   * - control logic, OpenSTA
+     - 1.345
+     - 1.345
+   * - control logic, transistor level
+     - 0.768
+     - 0.768
+
+The logic's row in the results table is OpenSTA's figure from the flow
+bench, which counts part of the kit's flop and clock-gate internal power
+twice. The transistor-level figure comes from ``make logic-power``: the
+routed netlist on the kit's cell netlists, with each net's routed
+capacitance, run in ngspice over short windows of each phase state and
+weighted by the counts each state lasts at a trip near count 131 (commit
+5f4a1c4 on the routed build of 2c840c5). The logic draws most at the
+window's opening, the trip and the code load (1.6 to 2.3 uW over those
+counts) and 0.54 to 0.95 uW while it only counts.
 
 Plots
 -----

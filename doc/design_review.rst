@@ -342,6 +342,113 @@ were read again, and the convert deck was rerun with reset released early.
      - The corners document; ``centre`` and ``noise`` benches;
        ``convert_tt`` bench (power).
 
+Fifth review
+------------
+
+The design with the law held flat (every locked row met, the power stretch
+open) was read again against the plan for power, power-down and full scale.
+The review ran the project's CI on a clean clone, the held-out OOK packet
+through the transistors at tt and ss_cold, the routed logic at transistor
+level in short windows after reset, and law_ref alone with its clock
+stopped. X1 to X3 belong to the power-down mode, which is not built yet, and
+stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - With the count clock stopped at either level, law_ref's core current
+       dies and the start-up holds gate_p low through the diode: 13.1 uA from
+       the supply at tt against 0.19 uA running.
+     - serious
+     - Open. The power-down mode parks gate_p at VDD and gate_n and kick at
+       VSS and cuts the pull-up, and the cell starts from dead on enable.
+     - Open; no bench yet.
+   * - X2
+     - The kit's typical Liberty puts the routed logic's leakage near 20 nA,
+       twice the sleep budget.
+     - serious for power-down
+     - Open. A power switch on the logic's supply with clamped outputs, or a
+       logic lean enough to fit, measured at transistor level.
+     - Open; no bench yet.
+   * - X3
+     - The first valid code comes 2,053 periods (501 us) after reset is
+       released, and the reset state shorts C_INT to V_MID, whose replica
+       needs about 39 us to recharge it at ss_cold.
+     - serious for power-down
+     - Open. The wake-up enters the cycle where the ramp needs it and
+       discards only what the ramp needs.
+     - Open; ``first_code`` covers the power-up start only.
+   * - X4
+     - With the comparator on only in its window its power depends on the
+       input, so a sweep-averaged power row reads low, and an idle comparator
+       left its output floating into a kit cell's input.
+     - serious for the power budget
+     - The logic's cmp_on line switches the comparator's bias from count
+       480, while the hold still tracks, until the trip is latched or the
+       window ends. While off, the mirror's gate line is parked at VDD, the
+       reference sink is steered into a diode of its own and out1, out2 and
+       cmp are clamped so cmp stays low. power_uw is the largest
+       whole-frame power over convert_tt's inputs, 0.25 and 0.55 V among
+       them, with the mean beside it.
+     - ``convert_tt`` (power, power_stretch, power_mean_uw); ``comparator``
+       bench at every corner (the turn-on case); ``hold`` and ``ramp``
+       benches.
+   * - X5
+     - The first valid code could depend on the clock's edge rate, and the
+       datasheet gave no edge limit.
+     - minor
+     - first_code_slow runs the power-up start with 10 ns clock edges, and
+       the datasheet gives 10 ns as the tested limit.
+     - ``first_code_slow`` bench at every corner (first_code_slow_edges,
+       first_code_slow_discard).
+   * - X6
+     - The whole-converter deck stopped on a time step too small at a clock
+       edge on an input sequence it had never run.
+     - serious
+     - The smooth clock source let each edge pass inside one 30 ns step, so a
+       step could end partway up an edge. The decks now take the clock from
+       a pulse source whose corners are breakpoints, and the tolerances were
+       left as they were.
+     - ``convert_random`` bench at every corner (ten held levels from seed
+       124, 0.28 to 0.52 V, stepped both ways at drawn counts).
+   * - X7
+     - law_ref's kick device was thick-oxide.
+     - minor
+     - A thin-oxide device of the least size with its source on gate_n, so
+       a running cell holds its gate below its source. Its leakage from
+       gate_p is printed by the law_ref bench from a copy of the device on
+       the running cell's nodes.
+     - ``law_ref`` bench at every corner (law_ref_kick_leak at tt, 70 C, and
+       ff_hot); the planted start-up fault.
+   * - X8
+     - The logic's power was read from a figure 1.5 times the transistors',
+       and the free clock's load took most of it.
+     - minor
+     - A ripple counter that steps on the falling edge, the synchroniser
+       gated on the free clock, one event gate in front of the gates of
+       the phase lines, capture, discard, result and reset synchroniser, and
+       clock trees on the capture and load clocks alone. OpenSTA's figure
+       stays the row's; a transistor-level run of short windows in each
+       phase state stands beside it.
+     - ``flow`` bench (logic_power); ``make logic-power``, outside CI.
+
+The routed logic reads 1.345 uW by OpenSTA, above the 1.2 uW budget that
+the architecture gives it (``flow`` bench, commit 2c840c5): by OpenSTA the
+ripple counter takes 0.862 uW and the synchroniser with its gate 0.235 uW,
+and three attempts are kept in the failure log. At transistor level the same
+build draws 0.768 uW (``make logic-power``, commit 5f4a1c4, the kit's cell
+netlists with each net's routed capacitance, windows of each phase state
+weighted by the counts each lasts at the activity run's mean trip, count
+131). With the analog's 4.378 uW at the worst input (``convert_tt``, tt,
+commit 3992231) the total is 5.72 uW by OpenSTA, within the 6 uW stretch.
+
 Changes to the plan
 -------------------
 
@@ -451,3 +558,28 @@ plan would fail. Each change was checked by the benches named.
      - The switched capacitor's edges set the time step through the default
        charge tolerance, and the hold bench ran past its time-out.
      - Comparisons stated in each deck; failure log.
+   * - The comparator is biased by the logic's cmp_on line from count 480
+       until its trip is latched or the code window ends, with its output
+       clamped low while off.
+     - At about 1.8 uA all frame it was the largest analog branch, and it is
+       needed only from before count 0 to its trip.
+     - ``comparator`` bench at every corner (turn-on case); ``convert_tt``
+       (power); ``hold`` and ``ramp`` benches.
+   * - V_MID's replica runs at 300 nA, the sinh cell's pairs at 100 nA each
+       into a 67 kOhm load, and the integrator's sink output is 4% wider than
+       its diode.
+     - Analog power at the worst input from 4.83 to 4.38 uW at tt. V_MID is
+       still about 4 mV high from the reset's charge as the reset opens, and
+       the deeper predischarge puts the law's centre back near count 128.
+     - ``ramp``, ``first_code`` and ``convert_tt`` benches; failure log.
+   * - The control logic counts on a ripple counter that steps on the
+       falling clock edge, behind one event gate, with clock trees on the
+       capture and load clocks alone.
+     - Eleven flops and eleven buffers on the free clock took most of the
+       logic's power (X8).
+     - ``logic`` and ``flow`` benches; ``make logic-power``.
+   * - The whole-converter decks take the clock from a pulse source with
+       1.4 ns edges, whose corners are breakpoints.
+     - The smooth clock let each edge pass inside one time step, and a step
+       that ended partway up an edge stopped runs (X6).
+     - ``convert_random`` bench at every corner; failure log.
