@@ -537,3 +537,134 @@ current drawn from VREF across an rppd of R_L's kind, so that the amplitude
 rests on a resistor ratio; it is not built yet. Every row of the
 specification's own table is met at both crossings; the misses are of the
 project's own rows.
+
+Sixth run: power trims
+----------------------
+
+The comparator is now biased only from count 480 until its trip is latched,
+V_MID's replica runs at 300 nA, the pairs carry 100 nA each into a 67 kOhm
+load, and the integrator's sink output is 4% wider than its diode.
+``make crossings`` on this machine ran the design and decks of commit
+39f1049, at chgtol 5e-14 with rshunt 1e12, three runs at once: the block
+benches in about 12 min and the centre bench in 71 min, beside a sign-off run. The ramp bench also ran each crossing at 0 and 70 C; those
+runs are recorded, not judged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - row
+     - ss_cold_bcs
+     - ff_hot_low_wcs
+     - status
+   * - ramp span (ramp bench)
+     - 0.271 to 0.507 V
+     - 0.245 to 0.566 V
+     - recorded
+   * - law centre and scale (counts)
+     - 132.0, 43.7
+     - 126.4, 43.0
+     - recorded
+   * - law amplitude
+     - 12.88 mV
+     - 16.91 mV
+     - recorded
+   * - step_ratio (3 to 12) and step_ratio_margin (3.45 to 10.4)
+     - 8.08 to 8.97
+     - 7.74 to 9.72
+     - met
+   * - missing_codes (0)
+     - 0
+     - 0
+     - met
+   * - step_to_law (at least 0.3)
+     - 0.849
+     - 0.701
+     - met
+   * - finest step (the finest_step row, 0.35 mV, is judged at tt)
+     - 0.295 mV
+     - 0.394 mV
+     - recorded
+   * - weak_packet (at least 18 codes)
+     - 23
+     - 19
+     - met
+   * - reach_spread (117 to 152 mV)
+     - 118.0 mV
+     - **160.5 mV**
+     - **missed** at ff_hot_low_wcs
+   * - mean reach at 0 and 70 C (recorded)
+     - 118.0 and 120.1 mV
+     - 150.4 and 160.5 mV
+     - recorded
+   * - noise (at most 150 uV) and noise_budget (at most 100 uV)
+     - 79.4 uV (V_MID 25.9 uV)
+     - 89.5 uV (V_MID 25.1 uV)
+     - met
+   * - loop_margin (at least 45 deg)
+     - 48.51 deg
+     - 70.92 deg
+     - met
+   * - hold_kick at 0.40 V (within 2 mV)
+     - 0.287 mV
+     - 0.273 mV
+     - met
+   * - kick at 0.30 and 0.50 V (recorded)
+     - 0.082 and 0.504 mV
+     - 0.098 and 0.450 mV
+     - recorded
+   * - hold_pedestal (within 2 mV)
+     - -0.0068 mV
+     - -0.0045 mV
+     - met
+   * - hold_pedestal_span (within 0.12 mV)
+     - -0.0152 mV
+     - -0.0030 mV
+     - met
+   * - hold_droop (within 0.12 mV)
+     - -0.0311 to -0.0222 mV
+     - -0.0973 to -0.0097 mV
+     - met
+   * - hold_settling (within 0.12 mV)
+     - -0.0170 to -0.0020 mV
+     - -0.0041 to -0.0016 mV
+     - met
+   * - comparator_delay (within 0.15 us)
+     - 0.128 us
+     - 0.063 us
+     - met
+   * - comparator_headroom (at least 100 mV)
+     - 109.2 mV
+     - 247.3 mV
+     - met
+   * - centre_offset (within 8 mV at 3 sigma)
+     - -4.01 to 1.66 mV (29 samples)
+     - -4.83 to 1.24 mV (29 samples)
+     - met over the samples that ran
+   * - reach_low (at least 100 mV at 3 sigma)
+     - 109.9 mV (29 samples)
+     - 139.6 mV (29 samples)
+     - met over the samples that ran
+   * - reach_high (at least 100 mV at 3 sigma)
+     - **81.8 mV** (29 samples, 90.7 to 125.7 mV, sigma 7.39 mV)
+     - 138.5 mV (29 samples)
+     - **missed** at ss_cold_bcs
+
+The 3 sigma rows give the bounds about the mean over the samples that ran.
+One centre sample at each crossing stopped on a time step too small at the
+node iref (ss_cold_bcs sample 10 at 37.7 us, ff_hot_low_wcs sample 30 at
+536.5 us), so the run printed the three centre rows as not measured and
+``make crossings`` failed. The ramp and centre benches still take the count
+clock from a smooth source, the cause that the failure log gives for the
+stops of the whole-converter decks at clock edges; their decks have not yet
+moved to the pulse clock.
+
+The smaller pair current and the larger load keep the law's amplitude
+(12.9 mV with passives bcs against 12.7 mV before), and the law's scale
+stays within 43.0 to 43.7 counts. The mean reach spans 118.0 to 160.5 mV over
+the crossings, so the spread is still above the reach_spread limits at
+ff_hot_low_wcs, and reach_high at 3 sigma is further below 100 mV at
+ss_cold_bcs than in the fifth run (81.8 mV against 88.4 mV), since the law's
+centre sits four counts later there (132.0 against 128.7). Both stay for the
+pair current drawn from VREF across an rppd of R_L's kind. Every row of the
+specification's own table that ran is met at both crossings.

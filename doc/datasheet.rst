@@ -244,18 +244,21 @@ Results
 .. include:: datasheet_results.rst
 
 In that run the SNDR rows hold at every corner: the least figure, at
--30 dBFS, is 24.51 dB at tt and ss_cold and 25.05 dB at ff_hot, so the 23 dB
-stretch row is met with 1.5 dB to spare and the 20 dB row with 4.5 dB. Each
+-30 dBFS, is 24.57 dB at tt, 24.42 dB at ss_cold and 25.16 dB at ff_hot, so
+the 23 dB stretch row is met with 1.4 dB to spare and the 20 dB row with
+4.4 dB. Each
 figure is the least over both frequencies, sine centres within 0.3 mV of the
 reference and five noise seeds.
 
 Power
 -----
 
-The converter draws 4.38 uW of analog power at tt with an input above the
+The converter draws 4.378 uW of analog power at tt with an input above the
 range, which keeps the comparator on to the end of the code window, and
-3.96 uW at 0.40 V. The routed logic adds 1.345 uW by OpenSTA, 5.72 uW in
-all against the specification's 6 uW stretch on total power. The table
+3.954 uW on average over the convert_tt bench's eleven inputs. The routed
+logic adds 1.345 uW by OpenSTA (flow bench), 5.723 uW in all against the
+specification's 6 uW stretch on total power. These three figures come from
+the sign-off run of the results table. The table
 gives each block's share at tt, each block's VDD pin on a sense source of
 its own, averaged over whole conversions (``make power-blocks`` on commit
 3992231). The load's row is the power that VREF delivers.

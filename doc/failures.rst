@@ -583,3 +583,13 @@ Logic power above its target
    gate 0.235 uW and the first stage's clock inverter 0.032 uW, 1.129 uW
    before any other cell, so the target is not met without fewer stages or
    synchroniser flops.
+
+Centre samples stopped at the crossings
+   ``make crossings`` on commit 39f1049 lost one centre sample at each
+   crossing to a time step too small at the node iref (ss_cold_bcs sample 10
+   at 37.7 us, ff_hot_low_wcs sample 30 at 536.5 us), so the centre rows there
+   were printed as not measured. The ramp and centre benches still take the
+   count clock from a smooth source, which lets a time step end partway up a
+   clock edge, the cause found for the whole-converter decks. Not mended yet:
+   the ramp deck's clock is to move to the pulse source of the convert decks,
+   and the crossings are to be run again.
