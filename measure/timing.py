@@ -2,10 +2,9 @@
 
 import numpy as np
 
-from model.converter import COUNTS, PERIOD
+from model.converter import COUNTS, FRAME_COUNTS, PERIOD
 
 LOGIC_HIGH = 0.5
-FRAME_COUNTS = 512
 # a conversion's power frame starts at count 264 of the frame before, after
 # that window has closed at count 257, so it holds the comparator from count
 # 480 to the trip, the tracking before it and the ramp
