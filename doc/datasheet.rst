@@ -246,9 +246,16 @@ Results
 In that run the SNDR rows hold at every corner: the least figure, at
 -30 dBFS, is 24.57 dB at tt, 24.42 dB at ss_cold and 25.16 dB at ff_hot, so
 the 23 dB stretch row is met with 1.4 dB to spare and the 20 dB row with
-4.4 dB. Each
-figure is the least over both frequencies, sine centres within 0.3 mV of the
-reference and five noise seeds.
+4.4 dB. Each figure is the least over both frequencies, sine centres within
+0.3 mV of the reference and five noise seeds.
+
+The noise row is taken with the ramp chain at mid-scale. Toward the ends of
+the ramp the ramp node's noise grows with the local step, and the same sum
+exceeds 150 uV there.
+
+The centre_offset figure is read at the centre of the sinh law fitted to the
+ramp with equal weights. That centre lies below the ramp's finest step, so
+the figure reads low.
 
 Power
 -----

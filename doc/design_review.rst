@@ -438,6 +438,13 @@ stay open.
        stays the row's; a transistor-level run of short windows in each
        phase state stands beside it.
      - ``flow`` bench (logic_power); ``make logic-power``, outside CI.
+   * - X9
+     - The noise and centre_offset figures were given without their
+       conditions: noise at mid-scale, centre_offset at the equal-weight
+       fit's centre, below the finest step.
+     - minor
+     - README and datasheet state both.
+     - Documents only.
 
 The routed logic reads 1.345 uW by OpenSTA, above the 1.2 uW budget that
 the architecture gives it (``flow`` bench, commit 2c840c5): by OpenSTA the

@@ -1,14 +1,17 @@
-"""Where the finest step lies on the input scale, and the input reach.
+"""Where the fitted law's centre lies on the input scale, and the input reach.
 
 The comparator trips when the ramp exceeds the input by its excess, its
 offset plus its delay times the ramp's slope. The input that trips exactly
-at the finest step is therefore
+where the ramp is v_fine is therefore
 
     vin_fine = v_fine - (v_trip - vin)
 
-where v_fine is the law's value at its centre and v_trip the ramp at the
-trip. The offset figure is vin_fine less the reference. The input reach at
-each end is the input that trips at count 0 or count 255, from the reference.
+where v_trip is the ramp at the trip. The offset figure is vin_fine less
+the reference. v_fine is taken at the centre of the sinh law fitted to the
+ramp with equal weights, in place of the finest step: the coarse end steps
+rule that fit, so its centre lies below the ramp's finest step and the
+offset figure reads low. The input reach at each end is the input that
+trips at count 0 or count 255, from the reference.
 The ends are steeper than the centre, so their excess is taken on the line
 through the excess at the centre and at a trip on a steeper part of the same
 side, read from other conversions of the same run.
