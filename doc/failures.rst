@@ -593,3 +593,14 @@ Centre samples stopped at the crossings
    clock edge, the cause found for the whole-converter decks. Not mended yet:
    the ramp deck's clock is to move to the pulse source of the convert decks,
    and the crossings are to be run again.
+
+Whole CI run past two hours
+   A clean-clone ``.ci/run`` of commit 60e331a took 121 min 28 s, against
+   the two hours that CI allows. The planted model fault runs the model
+   bench at every corner on two cores, so its three corners took two rounds
+   of about 29 minutes (faults 3448 s, after the spec stage's 3561 s). The
+   model bench ran its four block decks one after another, 15 minutes a
+   corner, though none needs another. They now run side by side: at tt, on
+   that run's header and netlist, the four took 8 min 57 s and printed the
+   same figures and the same ramp table (block decks run by hand). The
+   agreement run still follows them, since it needs the fitted model.

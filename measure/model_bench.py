@@ -1,7 +1,9 @@
 """The model bench: block runs at one corner, the fitted model, its SNDR and its agreement with the transistors.
 
 It runs as a command bench, so every deck is written here around the
-corner's header and netlist, and ngspice runs one deck at a time.
+corner's header and netlist. The four block decks are independent, so they
+run at once, each ngspice on one thread; the agreement run needs the model
+fitted from all four and follows them.
 """
 
 import json
@@ -9,6 +11,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, replace
 from pathlib import Path
 
@@ -80,11 +83,15 @@ def simulate(name, text, folder):
     return log
 
 
+BLOCKS = ("ramp", "comparator", "hold", "noise")
+
+
 def block_runs(run):
-    records = {}
-    for name in ("ramp", "comparator", "hold", "noise"):
-        records[name] = simulate(name, (ROOT / "benches" / f"{name}.sp").read_text(), run / name)
-    return records
+    """The block decks side by side, each in its own folder; the first error raised ends the bench."""
+    with ThreadPoolExecutor(max_workers=len(BLOCKS)) as pool:
+        futures = {name: pool.submit(simulate, name, (ROOT / "benches" / f"{name}.sp").read_text(), run / name)
+                   for name in BLOCKS}
+        return {name: future.result() for name, future in futures.items()}
 
 
 def fit(run, logs):
