@@ -603,4 +603,6 @@ Whole CI run past two hours
    corner, though none needs another. They now run side by side: at tt, on
    that run's header and netlist, the four took 8 min 57 s and printed the
    same figures and the same ramp table (block decks run by hand). The
-   agreement run still follows them, since it needs the fitted model.
+   agreement run still follows them, since it needs the fitted model. The
+   clean-clone run of b5d95dc then took 104 min 2 s (spec 3407 s, faults
+   2582 s).

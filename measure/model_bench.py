@@ -87,7 +87,7 @@ BLOCKS = ("ramp", "comparator", "hold", "noise")
 
 
 def block_runs(run):
-    """The block decks side by side, each in its own folder; the first error raised ends the bench."""
+    """The block decks side by side, each in its own folder; an error in any ends the bench once all four have stopped."""
     with ThreadPoolExecutor(max_workers=len(BLOCKS)) as pool:
         futures = {name: pool.submit(simulate, name, (ROOT / "benches" / f"{name}.sp").read_text(), run / name)
                    for name in BLOCKS}
