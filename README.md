@@ -169,7 +169,9 @@ that run, but the model bench at tt (1797 s against 60 min) and convert_tt
 same benches took 1200 s (model, tt) and 832 s (convert_tt, tt) on commit
 3992231. Their time-outs were raised after the run to 90 and 60 minutes,
 which the table gives; the pulse clock of the whole-converter decks, whose
-edges are time points, roughly doubled their runs.
+edges are time points, roughly doubled their runs. In a clean-clone run of
+commit 60e331a on this machine convert_random took 1210 s at tt and
+ss_cold, just over half of its 40 min, so its time-out is now 60 min.
 
 | bench | runs | longest run | time-out |
 |---|---|---|---|
@@ -184,7 +186,7 @@ edges are time points, roughly doubled their runs.
 | convert | 3 corners | 584 s | 30 min |
 | first_code | 3 corners | 542 s | 30 min |
 | first_code_slow | 3 corners | 593 s | 30 min |
-| convert_random | 3 corners | 985 s | 40 min |
+| convert_random | 3 corners | 985 s | 60 min |
 | convert_tt | tt | 1158 s | 60 min |
 | model | 3 corners | 1797 s | 90 min |
 | logic | 1 | 8 s | 30 min |
