@@ -74,7 +74,7 @@ CROSSINGS := ss_cold_bcs,ff_hot_low_wcs
 
 crossings: cosim layout
 	status=0; \
-	signoff sim benches/crossings.toml ramp loop noise comparator hold \
+	signoff sim benches/crossings.toml ramp loop noise comparator hold hold_droop \
 		--corner $(CROSSINGS) --samples 0 --out $(BUILD_DIR)/crossings/blocks || status=1; \
 	signoff sim benches/crossings.toml centre \
 		--corner $(CROSSINGS) --out $(BUILD_DIR)/crossings/centre || status=1; \

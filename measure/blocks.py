@@ -37,8 +37,9 @@ def comparator_from(record):
     return Comparator(levels=tuple(levels), slopes=tuple(slopes), delays=delays)
 
 
-def hold_from(record):
-    """Pedestal and kick at the trip against the input, and leakage across the open switch."""
+def hold_from(record, droop):
+    """Pedestal and kick at the trip against the input, from the hold bench's record, and leakage across the
+    open switch, from the hold_droop bench's."""
     pairs = sorted((record[f"input_{case}_v"], record[f"held_error_{case}_mv"] * 1e-3) for case in HOLD_CASES)
     inputs, shifts = zip(*pairs)
     if len(set(inputs)) != len(inputs):
@@ -47,13 +48,13 @@ def hold_from(record):
     # the part of the droop that follows the voltage across the switch; the
     # rest acts on a still input too and is already in the shift
     (droop_up, across_up), (droop_down, across_down) = [
-        (record[f"droop_{case}_mv"] * 1e-3, record[f"droop_{case}_across_mv"] * 1e-3) for case in DROOP_CASES
+        (droop[f"droop_{case}_mv"] * 1e-3, droop[f"droop_{case}_across_mv"] * 1e-3) for case in DROOP_CASES
     ]
-    windows = record.all("droop_window_us")
+    windows = droop.all("droop_window_us")
     if len(windows) != len(DROOP_CASES) or max(windows) - min(windows) > 1e-9 or windows[0] <= 0:
-        raise RecordError(f"{record.path}: droop windows {windows} us")
+        raise RecordError(f"{droop.path}: droop windows {windows} us")
     if abs(across_up - across_down) < 1e-3:
-        raise RecordError(f"{record.path}: both droop runs had the same voltage across the switch")
+        raise RecordError(f"{droop.path}: both droop runs had the same voltage across the switch")
     leak = (droop_up - droop_down) / ((across_up - across_down) * windows[0] * 1e-6)
     return Hold(inputs=inputs, shifts=shifts, leak=leak)
 

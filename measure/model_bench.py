@@ -1,9 +1,10 @@
 """The model bench: block runs at one corner, the fitted model, its SNDR and its agreement with the transistors.
 
 It runs as a command bench, so every deck is written here around the
-corner's header and netlist. The four block decks are independent, so they
-run at once, each ngspice on one thread; the agreement run needs the model
-fitted from all four and follows them.
+corner's header and netlist. The five block decks are independent, so they
+run at once, each ngspice on one thread. The agreement runs need the model
+fitted from all five and follow them, one run for each level's pair of
+inputs, also at once.
 """
 
 import json
@@ -83,15 +84,29 @@ def simulate(name, text, folder):
     return log
 
 
-BLOCKS = ("ramp", "comparator", "hold", "noise")
+BLOCKS = ("ramp", "comparator", "hold", "hold_droop", "noise")
+# sign-off runs no bench of its own for these decks: the model bench runs them
+# at every corner for its fit, and prints their figures for the rows that
+# judge them, each under the deck's name
+REPORTED = ("hold", "hold_droop", "comparator")
 
 
 def block_runs(run):
-    """The block decks side by side, each in its own folder; an error in any ends the bench once all four have stopped."""
+    """The block decks side by side, each in its own folder; an error in any ends the bench once all have stopped."""
     with ThreadPoolExecutor(max_workers=len(BLOCKS)) as pool:
         futures = {name: pool.submit(simulate, name, (ROOT / "benches" / f"{name}.sp").read_text(), run / name)
                    for name in BLOCKS}
         return {name: future.result() for name, future in futures.items()}
+
+
+def deck_figures(logs):
+    """Every value of every figure that the reported decks printed, named DECK_FIGURE."""
+    lines = []
+    for deck in REPORTED:
+        record = Record(logs[deck])
+        for figure in record.values:
+            lines += [(f"{deck}_{figure}", value) for value in record.all(figure)]
+    return lines
 
 
 def fit(run, logs):
@@ -100,7 +115,7 @@ def fit(run, logs):
         law=ramp.law,
         ramp=ramp,
         comparator=blocks.comparator_from(Record(logs["comparator"])),
-        hold=blocks.hold_from(Record(logs["hold"])),
+        hold=blocks.hold_from(Record(logs["hold"]), Record(logs["hold_droop"])),
         noise=blocks.noise_from(Record(logs["noise"])),
     )
 
@@ -113,21 +128,38 @@ def level_counts(converter, levels):
     ]
 
 
-def transistor_trips(run, converter, placed):
-    """Whole conversions of the placed inputs, after settling conversions at the reference that are not judged."""
+def level_trips(folder, items):
+    """Whole conversions of one level's placed inputs, after settling conversions at the reference that are not judged."""
     deck = make_convert_decks.deck(
-        "model agreement: whole converter on inputs one local step either side of model levels",
+        "model agreement: whole converter on inputs one local step either side of a model level",
         "the first conversions settle the converter and are not judged; each later input moves on once the hold has opened",
-        [SETTLING_INPUT] * SETTLING + [item.level for item in placed],
-        [0.0] * SETTLING + [item.move for item in placed],
+        [SETTLING_INPUT] * SETTLING + [item.level for item in items],
+        [0.0] * SETTLING + [item.move for item in items],
         probes=["cmp"],
     )
-    simulate("agreement", deck, run / "agreement")
-    table = read_named_table(run / "agreement" / "convert.txt", ["cmp", *COLUMNS], min_rows=256)
+    simulate(f"agreement {folder.name}", deck, folder)
+    table = read_named_table(folder / "convert.txt", ["cmp", *COLUMNS], min_rows=256)
     found = agreement.trips(table, 0.5 * float(environment("SIGNOFF_VDD")))
-    if len(found) != len(placed) + SETTLING:
-        raise WaveformError(f"{len(found)} whole conversions in the agreement run, expected {len(placed) + SETTLING}")
+    if len(found) != len(items) + SETTLING:
+        raise WaveformError(f"{len(found)} whole conversions in the agreement run {folder.name}, expected {len(items) + SETTLING}")
     return found[SETTLING:]
+
+
+def transistor_trips(run, converter, placed):
+    """The placed inputs' conversions, one run for each level's pair, side by side, in the order placed.
+
+    Each run settles on its own, so a level's pair never follows another level's inputs."""
+    groups = {}
+    for index, item in enumerate(placed):
+        groups.setdefault(item.count, []).append(index)
+    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        futures = {count: pool.submit(level_trips, run / "agreement" / f"level_{count}", [placed[i] for i in indices])
+                   for count, indices in groups.items()}
+        found = [None] * len(placed)
+        for count, indices in groups.items():
+            for index, trip in zip(indices, futures[count].result()):
+                found[index] = trip
+    return found
 
 
 def model_position(converter, item):
@@ -162,6 +194,7 @@ def main():
     reference = float(environment("SIGNOFF_VREF"))
     try:
         logs = block_runs(run)
+        reported = deck_figures(logs)
         converter = fit(run, logs)
         law, comparator, hold = converter.law, converter.comparator, converter.hold
         printed = [
@@ -191,7 +224,7 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    for name, value in printed:
+    for name, value in reported + printed:
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     (run / "model.json").write_text(json.dumps({
         "law": asdict(law),

@@ -8,7 +8,8 @@ hold bench measures together at three inputs:
     v_held = v_sampled + shift(v_sampled) + leak * integral of (v_in - v_sampled) dt
 
 The last term is the open switch's leakage, driven by the input as it
-moves on after sampling; leak is in volts a second a volt across it.
+moves on after sampling; leak is in volts a second a volt across it, from
+the hold_droop bench.
 """
 
 from dataclasses import dataclass

@@ -70,3 +70,20 @@ def test_command_deck_takes_cells_from_the_netlist(tmp_path):
     assert not any("bias.sp" in line or "stdcell" in line for line in lines)
     assert any(line.endswith("spice/damask_ramp.sp") and line.split()[1].startswith("/") for line in lines)
     assert not any("$ROOT" in line for line in lines)
+
+
+def test_each_level_runs_alone_and_trips_keep_the_placed_order(tmp_path, monkeypatch):
+    from measure import model_bench
+
+    levels = 0.3 + 1e-3 * np.arange(257) ** 1.1
+    placed = agreement.placements(levels, [17, 129, 242], 0.02)
+    runs = {}
+
+    def one_level(folder, items):
+        runs[folder.name] = [item.count for item in items]
+        return [agreement.Trip(0.0, float(item.count + item.side), item.count) for item in items]
+
+    monkeypatch.setattr(model_bench, "level_trips", one_level)
+    found = model_bench.transistor_trips(tmp_path, None, placed)
+    assert runs == {"level_17": [17, 17], "level_129": [129, 129], "level_242": [242, 242]}
+    assert [trip.position for trip in found] == [item.count + item.side for item in placed]

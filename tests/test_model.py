@@ -259,6 +259,9 @@ held_error_centre_mv = 0.35
 input_centre_v = 0.4
 held_error_high_mv = 0.55
 input_high_v = 0.5
+"""
+
+DROOP_LOG = """\
 droop_up_mv = 0.082
 droop_up_across_mv = 100
 droop_window_us = 64.75
@@ -282,7 +285,7 @@ def test_comparator_record_fills_the_grid(tmp_path):
 
 
 def test_hold_record_gives_shift_and_leak(tmp_path):
-    hold = blocks.hold_from(record(tmp_path, HOLD_LOG))
+    hold = blocks.hold_from(record(tmp_path, HOLD_LOG), record(tmp_path, DROOP_LOG, "droop.log"))
     assert hold.shift(0.4) == pytest.approx(0.35e-3)
     assert hold.shift(0.6) == pytest.approx(0.75e-3)
     assert hold.leak == pytest.approx((0.082e-3 + 0.046e-3) / (0.2 * 64.75e-6))
@@ -318,9 +321,9 @@ def test_cases_that_leave_a_hole_in_the_grid_fail(tmp_path):
 
 
 def test_droop_runs_with_one_voltage_across_fail(tmp_path):
-    text = HOLD_LOG.replace("droop_down_across_mv = -100", "droop_down_across_mv = 100")
+    text = DROOP_LOG.replace("droop_down_across_mv = -100", "droop_down_across_mv = 100")
     with pytest.raises(RecordError, match="same voltage"):
-        blocks.hold_from(record(tmp_path, text))
+        blocks.hold_from(record(tmp_path, HOLD_LOG), record(tmp_path, text, "droop.log"))
 
 
 def test_noise_record_must_be_positive(tmp_path):
