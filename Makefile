@@ -11,6 +11,11 @@ VLNGGEN   ?= /usr/local/share/ngspice/scripts/vlnggen
 PYTHON    ?= python3
 CONFIG    := signoff/damask_ramp.toml
 CONFIGS   := signoff/sinh_cell.toml $(CONFIG)
+# three sign-off jobs for every two cores: signoff shares the jobs among the
+# four planted faults, and with three each the model fault runs its three
+# corners at once rather than in two rounds; the benches' time-outs allow for
+# the sharing
+JOBS      ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 
 .PHONY: cosim sim test clean layout layout-png crossings
 
@@ -65,16 +70,17 @@ logic-power:
 
 test: cosim layout
 	$(PYTHON) -m pytest -q tests
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
 
-# each block's shortest bench at the crossings, then the centre bench's reach
-# over 30 mismatch samples, the second run even when the first misses a row;
-# fails if either does; outside CI
+# each block's shortest bench at the crossings, with the model bench, which
+# runs the hold, hold_droop and comparator decks for their rows, then the
+# centre bench's reach over 30 mismatch samples, the second run even when the
+# first misses a row; fails if either does; outside CI
 CROSSINGS := ss_cold_bcs,ff_hot_low_wcs
 
 crossings: cosim layout
 	status=0; \
-	signoff sim benches/crossings.toml ramp loop noise comparator hold hold_droop \
+	signoff sim benches/crossings.toml ramp loop noise model \
 		--corner $(CROSSINGS) --samples 0 --out $(BUILD_DIR)/crossings/blocks || status=1; \
 	signoff sim benches/crossings.toml centre \
 		--corner $(CROSSINGS) --out $(BUILD_DIR)/crossings/centre || status=1; \

@@ -21,7 +21,7 @@ import numpy as np
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
-from measure.model_bench import RAMP_START
+from measure.model_bench import RAMP_START, REPORTED
 from measure.ramp import check_ramp, samples_from_waveform
 from measure.records import Record, RecordError
 from measure.timing import COUNTS
@@ -435,6 +435,17 @@ def cell_text(found):
     return f"{number(min(numbers))} to {number(max(numbers))}"
 
 
+def bench_of(figure):
+    """The bench named in a row's figure, as the table gives it, and the bench whose deck printed it: the
+    model bench prints the figures of the decks it reports as DECK_FIGURE, from the transistors."""
+    bench, _, name = figure.partition(".")
+    if bench == "model":
+        for deck in sorted(REPORTED, key=len, reverse=True):
+            if name.startswith(f"{deck}_"):
+                return f"model ({deck} deck)", deck
+    return bench, bench
+
+
 def source(bench, configuration):
     if bench in SOURCES:
         return SOURCES[bench]
@@ -505,11 +516,11 @@ class Table:
 def add_rows(table, configuration, report, values, path, bench_suffix=""):
     items, stretch = spec_items(report, path)
     for row in configuration.limit_rows + configuration.own_rows:
-        bench = row["figure"].split(".")[0]
+        bench, deck = bench_of(row["figure"])
         item = items.get(row["name"], {})
         found = values.get(row["name"], [])
         table.add(row["name"], row.get("about", ""), limit_text(row), found, bench + bench_suffix,
-                  source(bench, configuration), status_of(row, items, stretch, found, path), item.get("pending"))
+                  source(deck, configuration), status_of(row, items, stretch, found, path), item.get("pending"))
 
 
 def add_goals(table, configuration, report, path):
@@ -528,8 +539,8 @@ def add_goals(table, configuration, report, path):
         rows = {row["name"]: row for row in configuration.limit_rows + configuration.own_rows}
         if not terms or any(term not in rows for term in terms):
             raise DatasheetError(f"{configuration.limits_path}: the goal {name} is no sum of rows")
-        benches = " and ".join(dict.fromkeys(rows[term]["figure"].split(".")[0] for term in terms))
-        origins = " and ".join(dict.fromkeys(source(rows[term]["figure"].split(".")[0], configuration) for term in terms))
+        benches = " and ".join(dict.fromkeys(bench_of(rows[term]["figure"])[0] for term in terms))
+        origins = " and ".join(dict.fromkeys(source(bench_of(rows[term]["figure"])[1], configuration) for term in terms))
         unit = "uW" if name.endswith("_uw") else ""
         table.add(name, " plus ".join(terms), limit_text(goal | {"unit": unit}), found, benches, origins, status,
                   pending)

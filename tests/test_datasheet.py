@@ -93,3 +93,14 @@ def test_nothing_is_written_without_a_run(tmp_path):
                              "--out", str(out)])
     assert status == 1
     assert not out.exists()
+
+
+@pytest.mark.parametrize("figure, bench, deck", [
+    ("model.hold_kick_centre_mv", "model (hold deck)", "hold"),
+    ("model.hold_droop_droop_mv", "model (hold_droop deck)", "hold_droop"),
+    ("model.comparator_tail_margin_mv", "model (comparator deck)", "comparator"),
+    ("model.sndr_db", "model", "model"),
+    ("ramp.step_ratio", "ramp", "ramp"),
+])
+def test_reported_deck_figures_are_named_by_their_deck(figure, bench, deck):
+    assert datasheet.bench_of(figure) == (bench, deck)

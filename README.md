@@ -197,9 +197,11 @@ on the reference pin: with the switched capacitor at the count clock, the
 default charge tolerance held the time step at every clock edge, and the
 failure log keeps what the looser settings moved and the runs that stopped.
 
-Outside CI, `make crossings` runs each block's shortest bench and the centre
-bench at ss, 0 C, 1.08 V with passives best case and at ff, 70 C, 1.08 V
-with passives worst case. On the design of commit 39f1049 every row of the
+Outside CI, `make crossings` runs each block's shortest bench, the model
+bench and the centre bench at ss, 0 C, 1.08 V with passives best case and at
+ff, 70 C, 1.08 V with passives worst case. It ran the hold and comparator
+benches in place of the model bench until the model bench took over their
+decks, and has not been run since. On the design of commit 39f1049 every row of the
 specification's table that ran is met there, but two rows of the project's
 own are not: the law's amplitude follows R_L's corner, so the mean reach
 spans 118.0 to 160.5 mV over the crossings and corners (reach_spread allows
@@ -225,7 +227,7 @@ From a clone:
 | `make layout` | draws the sinh cell from the kit's PCells into `build/layout/sinh_cell.gds` (never committed) |
 | `make layout-png` | draws `doc/sinh_cell_layout.png` from that GDS |
 | `make test` | the test command: runs the measurement and layout-rule tests (pytest), then `signoff run` on `signoff/sinh_cell.toml` and on `signoff/damask_ramp.toml`, the whole sign-off |
-| `make crossings` | outside CI: each block's shortest bench and the centre bench's reach over 30 samples at the two crossing corners |
+| `make crossings` | outside CI: each block's shortest bench, the model bench (which runs the hold, hold_droop and comparator decks for their rows) and the centre bench's reach over 30 samples at the two crossing corners |
 | `make logic-power` | outside CI, after `make flow`: the routed logic at transistor level in ngspice (the kit's cell netlists, each net's routed capacitance) over short windows of each phase state, weighted by the counts each lasts, with `flow/spice_power.py`; into `build/spice_power/` |
 | `make power-blocks` | outside CI: the whole converter at typical with each block on a supply of its own, at 0.55 and 0.40 V in, from `benches/power_blocks.sp` (written by `benches/make_power_deck.py`) |
 | `make datasheet` | after `make test`, draws the datasheet's plots and writes its results table (`doc/datasheet_*.png`, `doc/datasheet_results.rst`) from the sign-off runs in `build/signoff/`, with `doc/datasheet.py` |
