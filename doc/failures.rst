@@ -606,3 +606,34 @@ Whole CI run past two hours
    agreement run still follows them, since it needs the fitted model. The
    clean-clone run of b5d95dc then took 104 min 2 s (spec 3407 s, faults
    2582 s).
+
+Whole CI run past two hours again
+   The CI run of commit 3cab098, whose design and benches were those of
+   b5d95dc, did not finish within its 7200 s: its spec stage took 4139 s,
+   against 3407 s in the run of b5d95dc here. That machine ran the sinh
+   cell's three ramp runs, with nothing else running, in 251 s, and this one
+   in 258 to 260 s in the next runs, so runs alone were as fast there; the
+   spec stage, which fills every core, took 21% longer. The faults took two
+   rounds of the model bench, in which the hold deck (five transients in one
+   run) set the length of the block decks and the single agreement run
+   (nine conversions) followed them. Mends: the hold
+   deck's droop runs became a deck of their own (hold_droop), which printed
+   the same lines at tt; the model bench runs its five block decks side by
+   side and the agreement as three runs side by side, one for each level,
+   each with its own three settling conversions (at tt the codes were the
+   same and the level errors moved by 0.008 steps at most, for about 800 s
+   more work a corner); the hold, hold_droop and comparator decks, which ran
+   twice at every corner, run only inside the model bench, whose figures
+   their rows read; and the project's longest benches lead its rows, since
+   signoff starts benches in the order rows name them. The clean-clone run
+   of 96a8fa0 took 4254 s in its spec stage and still ran the model fault in
+   two rounds of about 1050 s, since signoff gives each of the four faults
+   two of its 8 jobs; it was stopped in the second round, 95 minutes in.
+   ``make test`` now gives signoff three jobs for every two cores,
+   so that each fault has three and the model fault's corners run in one
+   round, and the time-outs of the whole-converter benches and the model
+   bench were doubled, since in the run of 96a8fa0 convert, first_code_slow,
+   convert_random and convert_tt took more than half of theirs. The
+   clean-clone run of 2f8a1ac then took 90 min 9 s (spec 3699 s, faults
+   1403 s, the model fault in one round), with every bench under half of
+   its time-out.

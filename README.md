@@ -35,7 +35,7 @@ phases, operating conditions, results at every corner and plots.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit
-bdfe672 on this machine (8 cores), which ran `signoff run` on
+2f8a1ac on this machine (8 cores), which ran `signoff run` on
 `signoff/sinh_cell.toml` and on `signoff/damask_ramp.toml`. Both ended
 SIGNOFF PASS: every row was met (49 of 49 in the converter's configuration),
 both goals, with the specification's 6 uW stretch on total power, were met,
@@ -65,7 +65,7 @@ every row at every corner.
 | loop_margin (sinh cell's tail loops) | at least 45° | 48.2° | loop, ss_cold | met |
 | sndr (coherent sine, −30 to −1 dBFS, two frequencies, 7 sine centres, 5 seeds) | at least 20 dB | 24.42 dB | model, ss_cold (at −30 dBFS) | met |
 | sndr_stretch | at least 23 dB | 24.42 dB | model, ss_cold | met |
-| model_agreement (model's levels against the transistors') | at most 1 local step | 0.392 | model, ff_hot | met |
+| model_agreement (model's levels against the transistors') | at most 1 local step | 0.403 | model, ff_hot | met |
 | agreement_sides (project's own: levels latched on their far side) | 0 | 0 | model, every corner | met |
 | logic_bench (testbench and reset test) | 0 failures | 0 | logic | met |
 | flow_violations (routing, antenna, kit DRC) | 0 | 0 | flow | met |
@@ -89,10 +89,10 @@ every row at every corner.
 | law_ref_current, law_ref_ptat (project's own: current over 47.5 nA·T/300.15 K) | 0.97 to 1.03 | 1.003; 1.004 and 1.009 | law_ref, tt at 27, 0 and 70 C | met |
 | law_ref_ripple, law_ref_power (project's own) | at most 0.05 step; at most 0.3 uW | 9e-5 step; 0.212 uW | law_ref, ss_cold; tt | met |
 | law_ref_kick_leak (project's own: the start-up kick device's leakage from gate_p at 70 C) | at most 10 pA | 4.32 pA | law_ref, ff_hot | met |
-| hold_kick (project's own, 0.40 V) | within ±2 mV | 0.336 mV | hold, ff_hot | met |
-| hold_pedestal, hold_pedestal_span (project's own) | ±2 mV; ±0.12 mV | −0.0073 mV; −0.0155 mV | hold, ss_cold | met |
-| hold_droop, hold_settling (project's own) | within ±0.12 mV | −0.0902 mV; −0.0179 mV | hold, ff_hot; ss_cold | met |
-| comparator_delay, comparator_headroom (project's own) | ±0.15 us; at least 100 mV | 0.128 us; 109.2 mV | comparator, ss_cold | met |
+| hold_kick (project's own, 0.40 V) | within ±2 mV | 0.336 mV | model (hold deck), ff_hot | met |
+| hold_pedestal, hold_pedestal_span (project's own) | ±2 mV; ±0.12 mV | −0.0073 mV; −0.0155 mV | model (hold deck), ss_cold | met |
+| hold_droop, hold_settling (project's own) | within ±0.12 mV | −0.0902 mV; −0.0179 mV | model (hold_droop and hold decks), ff_hot; ss_cold | met |
+| comparator_delay, comparator_headroom (project's own) | ±0.15 us; at least 100 mV | 0.128 us; 109.2 mV | model (comparator deck), ss_cold | met |
 | DRC, LVS, extraction of the sinh cell | no violation, match | met | `signoff/sinh_cell.toml` | met |
 | latchup_ties, latchup_tie_distance, wide_metal_spacing, port_labels (project's own) | 0; at most 20 um; 0; 0 | 0; 3.7 um; 0; 0 | rules bench on the drawn cell | met |
 
@@ -157,40 +157,35 @@ Steps are finer near 0.4 V than at the ends of the range.
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | code | 0 | 16 | 29 | 46 | 73 | 130 | 186 | 213 | 229 | 242 | 255 |
 
-The same run's benches took these times, each measured from its deck's
-writing to the end of its log while the sign-off ran its benches side by
-side on the 8 cores, with `make crossings` running three centre samples at
-once beside it for its first 55 minutes. The time-out is the bench's
-`minutes`, 30 where none is set. The whole of `.ci/run` took 95 min 13 s, of
-which the planted faults took 38 min 34 s (the model fault reruns the model
-bench at every corner). Every bench took less than half of its time-out in
-that run, but the model bench at tt (1797 s against 60 min) and convert_tt
-(1158 s against 40 min) by less than a minute. Run alone on one core, the
-same benches took 1200 s (model, tt) and 832 s (convert_tt, tt) on commit
-3992231. Their time-outs were raised after the run to 90 and 60 minutes,
-which the table gives; the pulse clock of the whole-converter decks, whose
-edges are time points, roughly doubled their runs. In a clean-clone run of
-commit 60e331a on this machine convert_random took 1210 s at tt and
-ss_cold, just over half of its 40 min, so its time-out is now 60 min.
+The benches took these times in the clean-clone run of commit 2f8a1ac,
+each from its run folder's making to the last file written in it, while the
+sign-off ran 12 jobs at once on the 8 cores (`make test` gives signoff three
+jobs for every two cores) and the model bench ran its own decks side by side
+in each of its jobs. The time-out is the bench's `minutes`, 30 where none is
+set, and each is at least twice the longest run. The whole of `.ci/run` took
+90 min 9 s: the spec stage took 3699 s and the planted faults 1403 s,
+with the model fault's three corners in one round. In the run of commit
+96a8fa0 at 8 jobs the spec stage took 4254 s and the model fault ran in two
+rounds of about 1050 s. The hold, hold_droop and comparator benches are not
+run at sign-off: the model bench runs their decks at every corner for its
+fit and prints their figures, which their rows read.
 
 | bench | runs | longest run | time-out |
 |---|---|---|---|
-| ramp (sinh cell sign-off) | 3 corners | 163 s | 30 min |
-| ramp | 3 corners and tt at 0 and 70 C | 251 s | 30 min |
-| law_ref | 3 corners and tt at 0 and 70 C | 133 s | 15 min |
-| noise | 3 corners | 44 s | 30 min |
-| centre | 30 samples at tt | 270 s | 30 min |
-| loop | 3 corners | 4 s | 30 min |
-| comparator | 3 corners | 27 s | 30 min |
-| hold | 3 corners | 507 s | 30 min |
-| convert | 3 corners | 584 s | 30 min |
-| first_code | 3 corners | 542 s | 30 min |
-| first_code_slow | 3 corners | 593 s | 30 min |
-| convert_random | 3 corners | 985 s | 60 min |
-| convert_tt | tt | 1158 s | 60 min |
-| model | 3 corners | 1797 s | 90 min |
-| logic | 1 | 8 s | 30 min |
-| flow | 1 | 216 s | 30 min |
+| ramp (sinh cell sign-off) | 3 corners | 258 s | 30 min |
+| ramp | 3 corners and tt at 0 and 70 C | 561 s | 30 min |
+| law_ref | 3 corners, tt at 0 and 70 C, ff_hot at 70 C | 192 s | 15 min |
+| noise | 3 corners | 74 s | 30 min |
+| centre | 30 samples at tt | 526 s | 30 min |
+| loop | 3 corners | 8 s | 30 min |
+| convert | 3 corners | 1129 s | 60 min |
+| first_code | 3 corners | 1353 s | 60 min |
+| first_code_slow | 3 corners | 1485 s | 60 min |
+| convert_random | 3 corners | 2453 s | 120 min |
+| convert_tt | tt | 2690 s | 120 min |
+| model (ramp, comparator, hold, hold_droop and noise decks, then three agreement runs) | 3 corners | 2198 s | 120 min |
+| logic | 1 | 17 s | 30 min |
+| flow | 1 | 414 s | 30 min |
 
 Every deck that holds law_ref runs at chgtol 5e-14 with rshunt 1e12 and 1 pF
 on the reference pin: with the switched capacitor at the count clock, the
