@@ -173,8 +173,9 @@ crossing for V9).
      - A sixth block, the input hold: an NMOS switch with a half-size dummy
        and 34 pF of cap_cmim, tracking in counts 256 to 501 and holding from 502 to 255 on
        a track line from the logic through kit inverters.
-     - ``hold`` bench at every corner; ``convert_tt``, ``convert`` and
-       ``centre`` with the hold in the path; ``model`` bench (SNDR of a
+     - ``hold`` and ``hold_droop`` decks, run at every corner inside the
+       ``model`` bench; ``convert_tt``, ``convert`` and ``centre`` with the
+       hold in the path; ``model`` bench (SNDR of a
        sine that moves through the conversion, at a low and a near-Nyquist
        frequency).
    * - V2
@@ -186,8 +187,10 @@ crossing for V9).
        MIMs); rows of the project's own on the kick at
        0.40 V (within 2 mV), the pedestal, its span over the range, the droop
        with 100 mV across the open switch, and the settling.
-     - ``hold`` bench at every corner (hold_kick, hold_pedestal,
-       hold_pedestal_span, hold_droop, hold_settling); ``centre`` bench
+     - ``hold`` and ``hold_droop`` decks, run at every corner inside the
+       ``model`` bench, whose copies of their figures the rows read
+       (hold_kick, hold_pedestal, hold_pedestal_span, hold_droop,
+       hold_settling); ``centre`` bench
        (centre_offset over 30 samples, the hold in the path).
    * - V3
      - CI timed out on a clean clone: convert_tt had not finished after 25
@@ -198,8 +201,9 @@ crossing for V9).
        corners are breakpoints. The codes were compared before and after. In
        the clean-clone CI run of commit e7f7fff convert_tt took 405 s and
        convert 167 s a corner at most.
-     - CI on a clean clone; each bench's run time in the README; the failure
-       log holds the comparisons.
+     - CI on a clean clone; each bench's run time in the README, from the
+       clean-clone run of 2f8a1ac, where every bench took under half of its
+       time-out; the failure log holds the comparisons.
    * - V4
      - The loop bench altered tail devices by name, which extraction
        renumbers.
@@ -232,7 +236,8 @@ crossing for V9).
      - minor
      - Rows of the project's own on the delay on the centre slope (within
        ±0.15 us, two-sided) and on the tail's headroom (at least 100 mV).
-     - ``comparator`` bench at every corner (comparator_delay,
+     - ``comparator`` deck, run at every corner inside the ``model``
+       bench, whose copies of its figures the rows read (comparator_delay,
        comparator_headroom).
    * - V9
      - The top of the range had 5 mV to spare at ff, 70 C, 1.08 V with
@@ -491,18 +496,21 @@ plan would fail. Each change was checked by the benches named.
        half-size dummy, driven by track through kit inverters.
      - 2 pF gave a kick near 11 mV in the review's run (V2); the larger
        capacitor divides the kick and the pair's gate current droop.
-     - ``hold`` bench at every corner.
+     - ``hold`` and ``hold_droop`` decks at every corner, inside the
+       ``model`` bench.
    * - The comparator's input pair is 40/0.5 um with drain cascodes; its
        wells stay at its tail.
      - The pair's gate-to-well charge kicked the held input, and 40/1 left
        too little tail headroom at ss_cold with 0.52 V in; the cascodes keep
        the pair's drain capacitance off the first stage's outputs.
-     - ``hold`` and ``comparator`` benches at every corner.
+     - ``hold`` and ``comparator`` decks at every corner, inside the
+       ``model`` bench.
    * - The tail headroom is measured at 0.52 V, above the range's top, and
        the comparator's delay row is two-sided.
      - At ff_hot the comparator trips slightly ahead of the ramp's crossing,
        so a one-sided row passed a negative delay of any size.
-     - ``comparator`` bench (comparator_delay, comparator_headroom).
+     - ``comparator`` deck inside the ``model`` bench (comparator_delay,
+       comparator_headroom).
    * - Each sinh tail gate is a pair of ports joined in the top netlist.
      - The loop bench must open the loops on the extracted cell.
      - ``loop`` bench at every corner.
@@ -570,8 +578,9 @@ plan would fail. Each change was checked by the benches named.
        clamped low while off.
      - At about 1.8 uA all frame it was the largest analog branch, and it is
        needed only from before count 0 to its trip.
-     - ``comparator`` bench at every corner (turn-on case); ``convert_tt``
-       (power); ``hold`` and ``ramp`` benches.
+     - ``comparator`` deck at every corner, inside the ``model`` bench
+       (turn-on case); ``convert_tt`` (power); ``hold`` deck and ``ramp``
+       bench.
    * - V_MID's replica runs at 300 nA, the sinh cell's pairs at 100 nA each
        into a 67 kOhm load, and the integrator's sink output is 4% wider than
        its diode.
